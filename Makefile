@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl channel own-tests signoff test clean
+.PHONY: all rtl channel own-tests signoff test crossings clean
 
 all: rtl
 
@@ -39,6 +39,21 @@ test: rtl
 	echo "signoff/pending:"; cat signoff/pending; \
 	tail -n 1 build/own-tests.log; \
 	exit $$status
+
+# Crossings of the specification's ranges, once outside CI (make -j4 crossings);
+# the figures go into doc/notes/crossings.md
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := trip compliance stability channel
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)-$(bench).log))
+
+crossings: $(CROSSING_LOGS)
+	@cat $^; ! grep -L '^exit 0$$' $^ | grep .
+
+build/crossings/%.log: rtl
+	@mkdir -p build/crossings
+	@corner=$(firstword $(subst -, ,$*)); bench=$(lastword $(subst -, ,$*)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$* > $@ 2>&1; \
+	echo "exit $$?" >> $@
 
 clean:
 	rm -rf build
