@@ -1,7 +1,4 @@
 output compliance of both polarities at full scale
-.lib cornerMOShv.lib mos_ss
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_wcs
 .include circuits/bias.spice
 .include circuits/dac_n.spice
 .include circuits/dac_p.spice
@@ -10,8 +7,6 @@ output compliance of both polarities at full scale
 .include circuits/booster_n.spice
 .include circuits/booster_p.spice
 .include circuits/integrator.spice
-.param vdd=2.9
-.temp 0
 
 * SUPPLY, CODE 31, TRIM 16
 * Both paths start disabled, which gives a reliable operating point, and are enabled at 1 us.
