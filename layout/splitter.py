@@ -9,7 +9,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # LAYERS
 DRAWING = {
-    "activ": (1, 0), "thickgateox": (44, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "activ": (1, 0), "thickgateox": (44, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "nbulay": (32, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -389,18 +389,33 @@ def draw_splitter(polarity, path):
     bulk = spec["rail_bulk"]
     tie = "ptap1" if polarity == "n" else "ntap1"
     thick = 0.78 if polarity == "n" else 1.0
-    ring = [
-        (left - thick, bottom - thick, right + thick, bottom),
-        (left - thick, top, right + thick, top + thick),
-        (left - thick, bottom, left, top),
-        (right, bottom, right + thick, top),
-    ]
-    for x1, y1, x2, y2 in ring:
-        drawing.place(drawing.pcell(tie, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u"), x1, y1)
+    # Tie pieces keep a gap, since abutted taps put their contacts too close, and
+    # Metal1 bridges continue each piece's own Metal1.
+    gap = 0.6
+
+    def place_tie(x1, y1, x2, y2):
+        cell = drawing.pcell(tie, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
+        drawing.place(cell, x1, y1)
+        metal = cell.dbbox_per_layer(drawing.layers["metal1"])
+        return metal.left + x1, metal.bottom + y1, metal.right + x1, metal.top + y1
+
+    low = place_tie(left - thick, bottom - thick, right + thick, bottom)
+    high = place_tie(left - thick, top, right + thick, top + thick)
+    sides = [place_tie(left - thick, bottom + gap, left, top - gap),
+             place_tie(right, bottom + gap, right + thick, top - gap)]
+    if tie == "ntap1":
+        for x in (left - thick, right):
+            drawing.box("nbulay", x - 0.24, bottom - thick - 0.24, x + thick + 0.24, top + thick + 0.24)
+        for after in TIE_AFTER:
+            y = tie_y(after)
+            drawing.box("nbulay", left - thick - 0.24, y - 0.24, right + thick + 0.24, y + thick + 0.24)
+    for x1, y1, x2, y2 in sides:
+        drawing.box("metal1", x1, low[1], x2, y1 + 0.5)
+        drawing.box("metal1", x1, y2 - 0.5, x2, high[3])
     for after in TIE_AFTER:
-        y = tie_y(after)
-        drawing.place(drawing.pcell(tie, w=f"{right - left:.2f}u", l=f"{thick:.2f}u"), left, y)
-        drawing.box("metal1", left - thick + 0.14, y + 0.15, right + thick - 0.14, y + thick - 0.15)
+        x1, y1, x2, y2 = place_tie(left + gap, tie_y(after), right - gap, tie_y(after) + thick)
+        drawing.box("metal1", sides[0][0], y1, x1 + 0.5, y2)
+        drawing.box("metal1", x2 - 0.5, y1, sides[1][2], y2)
 
     # dummies tie to the ring
     for column in range(-1, COLUMNS + 1):
