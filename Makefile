@@ -42,3 +42,20 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The drawn splitter cores, built from the script; their GDS is never committed
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/splitter_n.gds build/layout/splitter_p.gds
+
+build/layout/splitter_%.gds: layout/splitter.py
+	$(PYTHON_EXE) layout/splitter.py $*
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py splitter_n splitter_p
+
+test: layout
+signoff: layout

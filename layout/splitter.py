@@ -14,7 +14,7 @@ DRAWING = {
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
-TEXT = {"metal1": (8, 25), "metal3": (30, 25), "topmetal1": (126, 25)}
+TEXT = {"metal1": (8, 25), "metal3": (30, 25), "metal5": (67, 25), "topmetal1": (126, 25)}
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 
@@ -110,7 +110,7 @@ POLARITY = {
 TRACKS = ["VSS", "MAIN", "COM", "VDD", "TG0", "TG1", "TG2", "TG3", "TG4",
           "TB0", "TB1", "TB2", "TB3", "TB4", "T0", "T1", "T2", "T3", "T4",
           "EN", "ENB", "IB", "REPX", "GT", "TAP", "SUM"]
-PORTS = ["VDD", "VSS", "TAP", "SUM", "EN", "IB", "T0", "T1", "T2", "T3", "T4"]
+PORTS = ["VDD", "VSS", "SUM", "EN", "IB", "T0", "T1", "T2", "T3", "T4"]
 
 
 def dbu(value):
@@ -146,9 +146,16 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.texts[layer]).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
-    def stack(self, x, y, low, high, into=None):
+    def stack(self, x, y, low, high, into=None, pair=False):
         """Vias and landing pads from metal index low up to high at one point."""
         for level in range(low, high):
+            if pair:
+                for offset in (-0.205, 0.205):
+                    self.square(VIAS[level], x, y + offset, 0.19, into)
+                for metal in (level, level + 1):
+                    half = 0.155 if metal == 0 else 0.195
+                    self.box(METALS[metal], x - half, y - 0.4, x + half, y + 0.4, into)
+                continue
             if VIAS[level] == "topvia1":
                 self.square("topvia1", x, y, 0.42, into)
                 self.square("metal5", x, y, 0.62, into)
@@ -285,12 +292,15 @@ def draw_splitter(polarity, path):
             edge = column_x(column) + (0.23 if side == "left" else length - 0.23)
             pads.setdefault((channel, row), []).append((side, net, target))
             drawing.box("metal1", edge, y - 0.4, target + (0.155 if side == "right" else -0.155), y + 0.4)
+            # Every unit end has the same via pairs up to its strip, so only the
+            # tap's two extra levels up to its sense point differ.
             if net == "TAP":
-                drawing.stack(target, y, 0, 4)
+                drawing.stack(target, y, 0, 4, pair=True)
+                drawing.label("metal5", "TAP", target, y)
             elif net in ("COM", "MAIN"):
-                drawing.stack(target, y, 0, 2)
+                drawing.stack(target, y, 0, 2, pair=True)
             else:
-                drawing.stack(target, y, 0, 1)
+                drawing.stack(target, y, 0, 1, pair=True)
 
     for (channel, row), ends in pads.items():
         if len(ends) == 2:
