@@ -123,3 +123,15 @@ eased for any of them.
        by about three times in area, or auto-zero goes in while the boosters
        idle.
      - mismatch command at code 1 (later work); listed in signoff/pending
+   * - R18
+     - Bus resistance in the drawn splitter moves the split. A straight
+       Metal1 MAIN bus of 300 um by 2 um fed along its length shifts it by
+       0.34 % (31 pC), and a capacitance-only extraction cannot show it.
+     - serious
+     - COM and MAIN are stacked Metal3 and Metal4 strips joined by
+       TopMetal1 straps, with both ports over the centre column's strips,
+       and the booster's TAP input lands on the tap unit's own via stack.
+       The computed drops move the split by +0.014 %, less 0.009 % for the
+       tap's extra vias (+0.005 % net, limit 0.05 %).
+     - design note "Bus resistance in the drawn splitters"; tap_share on
+       the extracted cores at every corner; the layout pictures

@@ -7,6 +7,8 @@ technology = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2
 
 for name in sys.argv[1:]:
     view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.load_layout(f"build/layout/{name}.gds")
     view.load_layer_props(technology)
     view.max_hier()

@@ -5,11 +5,12 @@ kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path.insert(0, kit + "/python")
 sys.path.insert(0, kit + "/python/pycell4klayout-api/source/python")
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+import sg13g2_pycell_lib  # registers the SG13_dev library
 
 # LAYERS
 DRAWING = {
-    "activ": (1, 0), "thickgateox": (44, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "nbulay": (32, 0),
+    "activ": (1, 0), "thickgateox": (44, 0), "gatpoly": (5, 0), "cont": (6, 0),
+    "nwell": (31, 0), "nbulay": (32, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -204,6 +205,8 @@ def unit_roles(spec):
     roles[(1, TAP_ROW)] = ("COM", "TAP", spec["rail_gate"], False)
 
     # trim bank, symmetric about the tap unit
+    # Units of a series chain alternate their orientation, so each inner node
+    # has both of its ends in one channel.
     roles[(1, 20)] = ("COM", "R0A", trim + "0", False)
     roles[(1, 21)] = ("R0A", "R0B", trim + "0", True)
     roles[(1, 25)] = ("R0B", "R0C", trim + "0", False)
@@ -507,7 +510,7 @@ def draw_splitter(polarity, path):
 
     # CAPACITOR
     cap = drawing.pcell("cmim", w="26u", l="26u")
-    cap_x, cap_y = x + 2.0, device_top - 40.0
+    cap_x, cap_y = x + 2.0, device_top - 28.0
     drawing.place(cap, cap_x, cap_y)
     top_x = cap_x + 8.0
     drawing.box("topmetal1", top_x - 1.0, cap_y + 20.0, top_x + 1.0, cap_y + 30.0)
