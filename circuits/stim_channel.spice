@@ -80,17 +80,11 @@ xcmp VDD VSS SUM OUT trip icmp comparator
 xlatch VDD VSS aset trip astop rdy anodic_on anodic_off latch
 
 * ESTIMATED WIRE LOADS
-* The electrode pad route and the two splitter cores are the long nets; the
-* logic nets cross the channel once.
+* The electrode pad route is the long net; the logic nets cross the channel once.
+* The drawn splitter cores carry their own com, tap and main wiring.
 xwelec ELEC VSS cparasitic c=400f
 xwsum SUM VSS cparasitic c=150f
 xwout OUT VSS cparasitic c=100f
-xwcomn com_n VSS cparasitic c=100f
-xwcomp com_p VSS cparasitic c=100f
-xwtapn tap_n VSS cparasitic c=30f
-xwtapp tap_p VSS cparasitic c=30f
-xwmainn main_n VSS cparasitic c=80f
-xwmainp main_p VSS cparasitic c=80f
 xwvref VREF VSS cparasitic c=150f
 xwan anodic_on VSS cparasitic c=120f
 xwenn en_n VSS cparasitic c=120f

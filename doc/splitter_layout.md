@@ -43,7 +43,7 @@ All figures come from the extracted layouts (capacitance only) in `signoff run s
 | Extracted wiring capacitance | 2,387 fF | 972 fF |
 | tap_share at tt, ss_cold, ff_hot (limit -1 % to +1 %) | +0.234, +0.237, +0.221 % | +0.075, +0.096, +0.055 % |
 
-The split bench on the schematic of splitter_n gives +0.233 % at tt (`signoff sim signoff/splitter_n.toml split --corner tt --schematic`), so the drawn core adds almost nothing to the error, which comes from the phase edges of the circuit itself. One split run takes about 70 CPU seconds (N) or 50 CPU seconds (P) at tt.
+The split bench on the schematic of splitter_n gives +0.233 % at tt (`signoff sim signoff/splitter_n.toml split --corner tt --schematic`), so the error belongs to the circuit and the drawn core adds less than 0.001 % to it. One split run takes about 70 CPU seconds (N) or 50 CPU seconds (P) at tt.
 
 ## Pictures
 
