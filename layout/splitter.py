@@ -287,7 +287,7 @@ def draw_splitter(polarity, path):
             main, local, com = channel_points(channel)
             if net == "COM":
                 target = com
-            elif net in ("MAIN",):
+            elif net == "MAIN":
                 target = main
             else:
                 target = local[LOCAL_TRACK[net]]
@@ -381,7 +381,7 @@ def draw_splitter(polarity, path):
             drawing.box("metal2", x - 0.2, row_y(row) + 1.4 - 0.2, x + 0.2, row_y(row) + 1.4 + 0.2)
         drawing.box("metal2", x - 0.2, bottom - 2.0, x + 0.2, row_y(max(rows)) + 1.6)
         drawing.stack(x, bottom - 2.0, 1, 3)
-        drops.append((gate, x, bottom - 2.0, "metal4"))
+        drops.append((gate, x, bottom - 2.0))
 
     # TAP LINE
     # TAP rises at the tap unit's end and runs down over the centre column's body,
@@ -391,12 +391,12 @@ def draw_splitter(polarity, path):
     drawing.box("metal5", center_x - 0.4, tap_y - 0.4, tap_x + 0.2, tap_y + 0.4)
     drawing.box("metal5", center_x - 0.4, bottom - 2.0, center_x + 0.4, tap_y + 0.4)
     drawing.stack(center_x, bottom - 2.0, 3, 4)
-    drops.append(("TAP", center_x, bottom - 2.0, "metal4"))
+    drops.append(("TAP", center_x, bottom - 2.0))
 
     # CLAMP CONNECTIONS
     for net, x in (("COM", com_port), ("MAIN", main_port)):
         drawing.box("metal4", x - 0.6, bottom - 2.0, x + 0.6, first)
-        drops.append((net, x, bottom - 2.0, "metal4"))
+        drops.append((net, x, bottom - 2.0))
 
     # GUARD RING AND TIES
     bulk = spec["rail_bulk"]
@@ -503,7 +503,7 @@ def draw_splitter(polarity, path):
         drawing.stack(xr, track_y[bulk], 1, 2)
         used.setdefault(bulk, []).append(xr)
 
-    for net, xd, yd, layer in drops:
+    for net, xd, yd in drops:
         drawing.box("metal4", xd - 0.2, track_y[net] - 0.2, xd + 0.2, yd + 0.2)
         drawing.stack(xd, track_y[net], 2, 3)
         used.setdefault(net, []).append(xd)
