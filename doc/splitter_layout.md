@@ -45,6 +45,19 @@ All figures come from the extracted layouts (capacitance only) in `signoff run s
 
 The split bench on the schematic of splitter_n gives +0.233 % at tt (`signoff sim signoff/splitter_n.toml split --corner tt --schematic`), so the error belongs to the circuit and the drawn core adds less than 0.001 % to it. One split run takes about 70 CPU seconds (N) or 50 CPU seconds (P) at tt.
 
+## In the channel
+
+signoff/stim.toml simulates both splitters as their extracted layouts (capacitance only), and circuits/stim_channel.spice no longer carries estimated wire loads on com, tap and main. One run of each bench with `signoff sim signoff/stim.toml BENCH --corner CORNER` gave the figures below, beside those of the schematic from the sign-off run before the layout was drawn.
+
+| Bench | Corner | Figure | Extracted core | Schematic |
+|---|---|---|---|---|
+| channel | tt | residual_nc | +0.0159 nC | +0.0158 nC |
+| channel | tt | anodic_us, comparator_ended | 98.86 us, 1 | 98.8 us, 1 |
+| channel | tt | iq_ua | 93.7 uA | 94 uA |
+| trip | tt | trip_ns, trip_ramp_ns | 34.88 ns, 62.97 ns | 34.9 ns, 63 ns |
+| compliance | ss_cold | current_error_pct | 6.7e-6 % | 7e-6 % |
+| stability | tt | booster_pm_deg, integrator_pm_deg | 63.3 deg, 82.2 deg | 63 deg, 82 deg |
+
 ## Pictures
 
 ![splitter_n](splitter_n.png)
