@@ -16,8 +16,8 @@ rreset high_src reset 1k
 rtrim_lo trim_lo 0 1k
 
 * BIAS
-* IREF is sunk through the reference's own output resistance; the outputs that
-* no block here uses are loaded near their working level.
+* IREF is a 3 uA sink with 20 MOhm across it. Outputs that no block here uses
+* are loaded near their working level.
 iref iref 0 3u
 rirefp iref 0 20meg
 xbias vdd 0 iref idacn idacp ibstn ibstp iint icmp imon irepn irepp bias

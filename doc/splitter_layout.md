@@ -4,7 +4,7 @@ splitter_n and splitter_p are drawn by layout/splitter.py from the kit's nmosHV,
 
 ## Floorplan
 
-Both cores share one floorplan. Only the unit differs: five nmosHV of 1 um by 10 um in series (52.2 um long) for N, two pmosHV of 1 um by 6.5 um (14.1 um) for P. Each unit's devices share their diffusion, and each unit is one row of the array.
+Both cores share one floorplan. Only the unit differs: five nmosHV of 1 um by 10 um in series (52.2 um long) for N, two pmosHV of 1 um by 6.5 um (14.1 um) for P. Each unit's devices share their diffusion, and a unit lies along its row within one column.
 
 - The 141 active units fill 3 columns of 47 rows. The tap unit sits at the centre (column 1, row 23).
 - The trim bank surrounds the tap. Bits 0 and 1 are series chains in the centre column, split evenly above and below the tap, bits 3 and 4 sit in the outer columns at and beside the tap's row, and the single bit-2 unit sits directly below the tap.
