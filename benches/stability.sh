@@ -8,13 +8,7 @@ bash "$root/benches/spiceinit.sh" .
 
 status=0
 for part in booster integrator; do
-  # The corner's models, supply and cells replace the deck's own.
-  {
-    head -n 1 "$root/benches/stability_$part.sp"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    tail -n +2 "$root/benches/stability_$part.sp" | grep -v -E '^\.(lib|include|temp)|^\.param vdd='
-  } > "stability_$part.sp"
+  bash "$root/benches/corner_deck.sh" "$root/benches/stability_$part.sp" "stability_$part.sp"
   timeout 1200 ngspice -b "stability_$part.sp" > "stability_$part.log" 2>&1
   figure=$(grep -E "^${part}_pm_deg = [-0-9.eE+]+$" "stability_$part.log")
   if [ $? -ne 0 ] || [ -z "$figure" ]; then
