@@ -5,13 +5,22 @@ cd "$SIGNOFF_DIR"
 bash "$root/benches/spiceinit.sh" .
 
 # BLOCK RUNS
-# Both decks run in one sample, so they share its mismatch draw. A log that
-# shows an error, a transient operating point or a stalled step fails the sample.
+# Both decks run in one sample, so they share its mismatch draw. A log that shows
+# an error or a stalled step fails the sample, and so does a transient operating
+# point anywhere but in the comparator's offset sweep, which checks its own points.
+# stdbuf keeps ngspice's notes in order with its figures.
 status=0
 for part in paths comparator; do
   bash "$root/benches/corner_deck.sh" "$root/benches/mismatch_$part.sp" "mismatch_$part.sp"
-  timeout 1200 ngspice -b "mismatch_$part.sp" > "mismatch_$part.log" 2>&1
-  if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]ransient op|source stepping failed|[Tt]imestep too small|failed!' "mismatch_$part.log"; then
+  timeout 1200 stdbuf -o0 -e0 ngspice -b "mismatch_$part.sp" > "mismatch_$part.log" 2>&1
+  code=$?
+  checked="mismatch_$part.log"
+  if [ $part = comparator ]; then
+    sed -n '/^ramp delay run$/,$p' "mismatch_$part.log" > mismatch_ramp.log
+    checked=mismatch_ramp.log
+  fi
+  if [ $code -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "mismatch_$part.log" \
+     || grep -q -E '[Tt]ransient op|source stepping failed' "$checked"; then
     echo "mismatch $part run failed, see $SIGNOFF_DIR/mismatch_$part.log"
     status=1
   fi

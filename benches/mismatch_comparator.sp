@@ -8,15 +8,21 @@ comparator offset and ramp delay, loaded by the latch
 .param vdd=2.9
 .temp 27
 .param rout=8k slope=9.1k
-.param tset=2u tramp=4u
+.param tset=3u tramp=5u
 .csparam tset_at={tset}
 .csparam tramp_at={tramp}
 
 * SUPPLY AND REFERENCES
-VDD VDD 0 {vdd}
-VREF VREF_SRC 0 {vdd/2}
+* Each has a DC part for the offset sweep and a part that ramps up from 0, which
+* alone drives the transient once the DC parts are set to zero. The transient then
+* starts from a trivial operating point instead of one with the latch in it.
+VDD_DC VDD VDD_RAMP {vdd}
+VDD_RAMP VDD_RAMP 0 pwl(0 0 1u {vdd})
+VREF_DC VREF_SRC VREF_RAMP {vdd/2}
+VREF_RAMP VREF_RAMP 0 pwl(0 0 1u {vdd/2})
 RREF VREF_SRC VREF 20
-IREF IREF_PIN 0 3u
+IREF_DC IREF_PIN 0 3u
+IREF_RAMP IREF_PIN 0 pwl(0 0 1u 3u)
 RIREF IREF_PIN 0 20meg
 XBIAS VDD 0 IREF_PIN IDN IDP IBN IBP IINT ICMP IMON IRN IRP bias
 * Unused bias outputs: sourced lines into VSS, sunk lines from VDD.
@@ -30,8 +36,8 @@ RRN IRN 0 200k
 RRP IRP VDD 200k
 
 * LATCH CONTROL
-* RDY holds the latch reset through the sweep and the operating point, and
-* anodic_set sets it before the ramp.
+* RDY holds the latch reset through the sweep and the first microsecond of the
+* transient, and anodic_set sets it before the ramp.
 VRDY RDY_SRC 0 pwl(0 0 1u 0 1.002u {vdd})
 RRDY RDY_SRC RDY 200
 VSET SET_SRC 0 pwl(0 0 {tset} 0 {tset+2n} {vdd} {tset+1u} {vdd} {tset+1.002u} 0)

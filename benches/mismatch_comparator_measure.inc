@@ -23,22 +23,33 @@ if $swept = 0
   echo "comparator output does not cross within the sweep"
   quit 1
 end
+* TRIP must rise through the sweep and cross half the rail once. A point next to
+* the crossing may need ngspice's transient operating point, which this check
+* then holds to the points around it.
+let steps = v(trip)[1,last] - v(trip)[0,last-1]
 let high = v(trip) gt half
 let flips = length(high)*mean(abs(high[1,last] - high[0,last-1]))
-set single = 0
-if flips < 1.5
-  set single = 1
+set monotonic = 0
+if vecmin(steps) > -10m
+  if flips < 1.5
+    set monotonic = 1
+  end
 end
-if $single = 0
-  echo "comparator output crosses more than once in the sweep"
+if $monotonic = 0
+  echo "comparator output does not rise once through the sweep"
   quit 1
 end
 meas dc offset find diff when v(trip)=$&half cross=1
 set offset_value = "$&offset"
 
 * RAMP DELAY
-tran 1n 11u 0 5n
-let half = 0.5*v(vdd)[0]
+* VDD_DC, VREF_DC and IREF_DC leave the rails and the reference to their ramps.
+alter vdd_dc dc = 0
+alter vref_dc dc = 0
+alter iref_dc dc = 0
+echo "ramp delay run"
+tran 1n 12u 0 5n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
 let diff = v(out) - v(sum)
 let t_set = tset_at + 1u
 meas tran set_high find v(anodic_on) at=tramp_at

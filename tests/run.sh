@@ -46,6 +46,7 @@ tests=(
   "mismatch_comparator_measure_plus|bash tests/mismatch_measure.sh tests/mismatch_comparator_measure_plus.sp tests/cases/mismatch_comparator_expected_plus.txt"
   "mismatch_comparator_measure_minus|bash tests/mismatch_measure.sh tests/mismatch_comparator_measure_minus.sp tests/cases/mismatch_comparator_expected_minus.txt"
   "mismatch_comparator_measure_never|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_comparator_measure_never.sp"
+  "mismatch_comparator_measure_falls_back|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_comparator_measure_falls_back.sp"
   "powerup_vdd_first|bash tests/ngspice.sh tests/powerup_vdd_first.sp"
   "powerup_vddd_first|bash tests/ngspice.sh tests/powerup_vddd_first.sp"
   "reset_in_gap|bash tests/ngspice.sh tests/reset_in_gap.sp"
