@@ -15,8 +15,8 @@ output paths of both polarities at codes 31 and 1, mid trim
 
 * SCHEDULE
 * Both paths are on from on_31 to off_31 at code 31 and from on_1 to off_1 at code 1.
-* The long first idle lets the DAC bias lines settle, as they do between cycles.
-.param on_31=10u off_31=22u on_1=26u off_1=50u
+* Each enable follows 10 us of idle, so the DAC bias lines settle as they do between cycles.
+.param on_31=10u off_31=22u on_1=32u off_1=56u
 .csparam on_31={on_31}
 .csparam off_31={off_31}
 .csparam on_1={on_1}

@@ -45,9 +45,10 @@ while case < 2
   meas tran sum_error_ss avg sum_error from=$&read_from to=$&read_to
 
   * SETTLING CHECK
-  * Shares must hold within 2e-4 and offsets within 5 uV over the last 4 us,
-  * and SUM within 15 mV of VREF. A failed measure leaves an undefined vector,
-  * which fails the check as well.
+  * Shares must hold within 2e-4 at code 31 and 1e-3 at code 1 over the last 4 us,
+  * offsets within 5 uV, and SUM within 15 mV of VREF. Code 1 only sets the anodic
+  * width, where 1e-3 of the share is 0.1 us. A failed measure leaves an undefined
+  * vector, which fails the check as well.
   meas tran tap_n_early avg tap_n from=$&early_from to=$&early_to
   meas tran elec_n_early avg elec_n from=$&early_from to=$&early_to
   meas tran tap_p_early avg tap_p from=$&early_from to=$&early_to
@@ -60,7 +61,11 @@ while case < 2
   let drift_p = abs(tap_p_early/(tap_p_early + elec_p_early)/share_p - 1)
   let drift_offset = max(abs(offset_n_early - offset_n_ss), abs(offset_p_early - offset_p_ss))
   set settled = 0
-  if max(drift_n, drift_p) < 2e-4
+  let drift_limit = 2e-4
+  if code = 1
+    let drift_limit = 1e-3
+  end
+  if max(drift_n, drift_p) < drift_limit
     if drift_offset < 5u
       if abs(sum_error_ss) < 15m
         set settled = 1

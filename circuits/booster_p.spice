@@ -10,22 +10,27 @@ XBT T IB VSS VSS sg13_hv_nmos w=2u l=4u  ; tail, 2 uA
 XBL OUT IB VSS VSS sg13_hv_nmos w=5u l=4u  ; second stage load, 5 uA
 
 * INPUT PAIR
-XPA0 X TAP PA1 VSS sg13_hv_nmos w=20u l=10u  ; 400 um2 a side for 0.5 mV sigma offset
-XPA1 PA1 TAP T VSS sg13_hv_nmos w=20u l=10u
-XPB0 D MAIN PB1 VSS sg13_hv_nmos w=20u l=10u
-XPB1 PB1 MAIN T VSS sg13_hv_nmos w=20u l=10u
+XPA X TAP T VSS sg13_hv_nmos w=100u l=10u  ; 1000 um2 for 0.31 mV sigma across the pair
+XPB D MAIN T VSS sg13_hv_nmos w=100u l=10u
 
-* MIRROR LOAD
-XLA0 X D LA1 VDD sg13_hv_pmos w=8u l=10u  ; long, so the load adds little offset
-XLA1 LA1 D VDD VDD sg13_hv_pmos w=8u l=10u
-XLB0 D D LB1 VDD sg13_hv_pmos w=8u l=10u
-XLB1 LB1 D VDD VDD sg13_hv_pmos w=8u l=10u
+* DEGENERATED MIRROR LOAD
+* 0.15 V across each resistor makes the load current follow the resistors more than
+* the devices. The drop is small because the pair's drains must stay above its
+* sources at ss_cold, and the wide devices keep their own gate drive low too.
+XLA X D SA VDD sg13_hv_pmos w=40u l=10u
+XLB D D SB VDD sg13_hv_pmos w=40u l=10u
+XRA VDD SA VSS rppd w=0.5u l=288u  ; about 150 kOhm
+XRB VDD SB VSS rppd w=0.5u l=288u
 
 * SECOND STAGE
-XS2 OUT X VDD VDD sg13_hv_pmos w=20u l=10u  ; load current density, so no systematic offset
-* The zero resistor is above 1/gm of the second stage, so the Miller zero sits in the left half plane.
-XRZ OUT CZ VSS rhigh w=0.5u l=15u  ; about 50 kOhm
-XCC X CZ cap_cmim w=36.5u l=36.5u  ; 2.0 pF, loop crossover near 300 kHz at full scale
+* Five times the load's current density and a fifth of its degeneration, so X
+* rests at the level of D.
+XS2 OUT X S2 VDD sg13_hv_pmos w=50u l=2.5u
+XR2 VDD S2 VSS rppd w=0.5u l=58u  ; about 30 kOhm
+* The zero resistor is above 1/gm of the degenerated second stage, so the Miller
+* zero sits in the left half plane.
+XRZ OUT CZ VSS rhigh w=0.5u l=50u  ; about 140 kOhm
+XCC X CZ cap_cmim w=40.8u l=40.8u  ; 2.5 pF, loop crossover near 300 kHz at full scale
 
 * MAIN CASCODE
 XMC ELEC OUT MAIN VDD sg13_hv_pmos w=200u l=1u ng=20  ; Vdsat near 0.1 V at 93 uA
