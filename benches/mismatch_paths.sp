@@ -26,8 +26,8 @@ output paths of both polarities at codes 31 and 1, mid trim
 * The rails ramp up from 0 V with both paths off, so the run starts from a trivial
 * operating point. B0 stays high and UPPER carries B1 to B4.
 VDD VDD 0 pwl(0 0 1u {vdd})
-VEN ENS 0 pwl(0 0 {on_31} 0 {on_31+10n} {vdd} {off_31} {vdd} {off_31+10n} 0
-+ {on_1} 0 {on_1+10n} {vdd} {off_1} {vdd} {off_1+10n} 0)
+VEN ENS 0 pwl(0 0 {on_31} 0 {on_31+50n} {vdd} {off_31} {vdd} {off_31+50n} 0
++ {on_1} 0 {on_1+50n} {vdd} {off_1} {vdd} {off_1+50n} 0)
 REN ENS EN 1k
 VLSB LSBS 0 pwl(0 0 1u {vdd})
 RLSB LSBS LSB 1k

@@ -10,21 +10,23 @@ XBT T IB VDD VDD sg13_hv_pmos w=4u l=4u  ; tail, 2 uA
 XBL OUT IB VDD VDD sg13_hv_pmos w=10u l=4u  ; second stage load, 5 uA
 
 * INPUT PAIR
-XPA X TAP T T sg13_hv_pmos w=80u l=10u  ; 800 um2 for 0.22 mV sigma across the pair
-XPB D MAIN T T sg13_hv_pmos w=80u l=10u
+* The wells sit at VDD, so the body effect raises the pair's gate drive and leaves
+* its drains room above the degenerated load at ff_hot.
+XPA X TAP T VDD sg13_hv_pmos w=100u l=10u  ; 1000 um2 for 0.2 mV sigma across the pair
+XPB D MAIN T VDD sg13_hv_pmos w=100u l=10u
 
 * DEGENERATED MIRROR LOAD
 * 0.3 V across each resistor makes the load current follow the resistors, whose
 * mismatch is far below that of the devices.
-XLA X D SA VSS sg13_hv_nmos w=30u l=10u  ; wide, for a low gate level at ff_hot
-XLB D D SB VSS sg13_hv_nmos w=30u l=10u
-XRA SA VSS VSS rppd w=0.5u l=576u  ; about 300 kOhm
-XRB SB VSS VSS rppd w=0.5u l=576u
+XLA X D SA VSS sg13_hv_nmos w=40u l=10u  ; wide, for a low gate level
+XLB D D SB VSS sg13_hv_nmos w=40u l=10u
+XRA SA VSS VSS rppd w=1u l=1152u  ; about 300 kOhm, 1 um wide for matching
+XRB SB VSS VSS rppd w=1u l=1152u
 
 * SECOND STAGE
 * Five times the load's current density and a fifth of its degeneration, so X
 * rests at the level of D.
-XS2 OUT X S2 VSS sg13_hv_nmos w=45u l=3u
+XS2 OUT X S2 VSS sg13_hv_nmos w=60u l=3u
 XR2 S2 VSS VSS rppd w=0.5u l=115u  ; about 60 kOhm
 * The zero resistor is above 1/gm of the degenerated second stage, so the Miller
 * zero sits in the left half plane.

@@ -10,23 +10,23 @@ XBT T IB VSS VSS sg13_hv_nmos w=2u l=4u  ; tail, 2 uA
 XBL OUT IB VSS VSS sg13_hv_nmos w=5u l=4u  ; second stage load, 5 uA
 
 * INPUT PAIR
-XPA X TAP T VSS sg13_hv_nmos w=100u l=10u  ; 1000 um2 for 0.31 mV sigma across the pair
-XPB D MAIN T VSS sg13_hv_nmos w=100u l=10u
+XPA X TAP T VSS sg13_hv_nmos w=140u l=10u  ; 1400 um2 for 0.27 mV sigma across the pair
+XPB D MAIN T VSS sg13_hv_nmos w=140u l=10u
 
 * DEGENERATED MIRROR LOAD
-* 0.15 V across each resistor makes the load current follow the resistors more than
-* the devices. The drop is small because the pair's drains must stay above its
+* 0.25 V across each resistor makes the load current follow the resistors more than
+* the devices. The drop is limited because the pair's drains must stay above its
 * sources at ss_cold, and the wide devices keep their own gate drive low too.
 XLA X D SA VDD sg13_hv_pmos w=40u l=10u
 XLB D D SB VDD sg13_hv_pmos w=40u l=10u
-XRA VDD SA VSS rppd w=0.5u l=288u  ; about 150 kOhm
-XRB VDD SB VSS rppd w=0.5u l=288u
+XRA VDD SA VSS rppd w=1u l=960u  ; about 250 kOhm, 1 um wide for matching
+XRB VDD SB VSS rppd w=1u l=960u
 
 * SECOND STAGE
 * Five times the load's current density and a fifth of its degeneration, so X
 * rests at the level of D.
 XS2 OUT X S2 VDD sg13_hv_pmos w=50u l=2.5u
-XR2 VDD S2 VSS rppd w=0.5u l=58u  ; about 30 kOhm
+XR2 VDD S2 VSS rppd w=0.5u l=96u  ; about 50 kOhm
 * The zero resistor is above 1/gm of the degenerated second stage, so the Miller
 * zero sits in the left half plane.
 XRZ OUT CZ VSS rhigh w=0.5u l=50u  ; about 140 kOhm
