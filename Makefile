@@ -42,3 +42,8 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# 300 samples of the mismatch command for the code-1 timeout rate, outside CI
+.PHONY: mismatch-code1
+mismatch-code1:
+	signoff sim signoff/stim.toml mismatch --corner tt --samples 300 -j 2 --out build/mismatch-code1
