@@ -8,6 +8,7 @@ module sequencer (
   input  logic       start,
   input  logic [4:0] code,
   input  logic       latch_q,
+  input  logic       clock_stopped,
   output logic [4:0] code_q,
   output logic       cathodic_on,
   output logic       anodic_set,
@@ -22,20 +23,23 @@ module sequencer (
   localparam logic [7:0] GAP_CLOCKS      = 8'd10;
   localparam logic [7:0] ARM_CLOCKS      = 8'd3;    // after the anodic_set clock
   localparam logic [7:0] TIMEOUT_CLOCKS  = 8'd150;  // from the rise of anodic_set
+  localparam logic [7:0] DONE_CLOCKS     = 8'd2;
 
   // STATES
   localparam logic [3:0] IDLE     = 4'd0;
-  localparam logic [3:0] RELEASE  = 4'd1;
-  localparam logic [3:0] CATHODIC = 4'd2;
-  localparam logic [3:0] GAP      = 4'd3;
-  localparam logic [3:0] SET      = 4'd4;  // anodic_set pulse
-  localparam logic [3:0] ARM      = 4'd5;  // wait for the latch to be seen high
-  localparam logic [3:0] WATCH    = 4'd6;  // wait for the latch to be seen low
-  localparam logic [3:0] STOP     = 4'd7;  // anodic_stop held
-  localparam logic [3:0] DONE     = 4'd8;
+  localparam logic [3:0] LOAD     = 4'd1;  // code applied, integrator still in reset
+  localparam logic [3:0] RELEASE  = 4'd2;
+  localparam logic [3:0] CATHODIC = 4'd3;
+  localparam logic [3:0] GAP      = 4'd4;
+  localparam logic [3:0] SET      = 4'd5;  // anodic_set pulse
+  localparam logic [3:0] ARM      = 4'd6;  // wait for the latch to be seen high
+  localparam logic [3:0] WATCH    = 4'd7;  // wait for the latch to be seen low
+  localparam logic [3:0] STOP     = 4'd8;  // anodic_stop held
+  localparam logic [3:0] DONE     = 4'd9;
 
   logic [1:0] reset_sync;  // rst_n, low while reset is requested
   logic [1:0] latch_sync;
+  logic [1:0] stop_sync;   // clock_stopped from the watchdog
   logic       start_last;
   // Keep the binary encoding, so that por_n clears the state register to IDLE and synthesis
   // needs no flop with an asynchronous set.
@@ -46,10 +50,11 @@ module sequencer (
   logic       fault_next;
   logic       int_release;  // int_reset inverted, so that por_n leaves the integrator in reset
 
-  logic reset_request, latch_seen, start_accepted;
+  logic reset_request, latch_seen, stop_seen, start_accepted;
 
   assign reset_request  = ~reset_sync[1];
   assign latch_seen     = latch_sync[1];
+  assign stop_seen      = stop_sync[1];
   assign start_accepted = start & ~start_last & (code != 5'd0) & ~reset_request;
   assign int_reset      = ~int_release;
 
@@ -67,9 +72,19 @@ module sequencer (
           code_next  = 5'd0;
           fault_next = 1'b0;
         end else if (start_accepted) begin
-          state_next = RELEASE;
+          state_next = LOAD;
           code_next  = code;
           fault_next = 1'b0;
+        end
+      end
+
+      LOAD: begin
+        count_next = 8'd0;
+        if (reset_request) begin
+          state_next = IDLE;
+          code_next  = 5'd0;
+        end else begin
+          state_next = RELEASE;
         end
       end
 
@@ -113,17 +128,25 @@ module sequencer (
       WATCH:
         if (!latch_seen) begin
           state_next = DONE;
+          count_next = 8'd0;
         end else if (count == TIMEOUT_CLOCKS - 8'd1) begin
           state_next = STOP;
           fault_next = 1'b1;
         end
 
       STOP:
-        if (!latch_seen) state_next = DONE;
+        if (!latch_seen) begin
+          state_next = DONE;
+          count_next = 8'd0;
+        end
 
+      // DONE lasts two clocks. The watchdog clears its flag when the integrator reset closes, and a
+      // flag caught on that edge needs the second clock to pass the synchroniser.
       DONE: begin
-        state_next = IDLE;
-        count_next = 8'd0;
+        if (count == DONE_CLOCKS - 8'd1) begin
+          state_next = IDLE;
+          count_next = 8'd0;
+        end
         if (reset_request) begin
           code_next  = 5'd0;
           fault_next = 1'b0;
@@ -135,6 +158,9 @@ module sequencer (
         count_next = 8'd0;
       end
     endcase
+
+    // A clock stop while the integrator reset was open may have moved its record
+    if (stop_seen && state != IDLE) fault_next = 1'b1;
   end
 
   // REGISTERS
@@ -142,6 +168,7 @@ module sequencer (
     if (!por_n) begin
       reset_sync  <= 2'b00;
       latch_sync  <= 2'b00;
+      stop_sync   <= 2'b00;
       start_last  <= 1'b0;
       state       <= IDLE;
       count       <= 8'd0;
@@ -155,6 +182,7 @@ module sequencer (
     end else begin
       reset_sync  <= {reset_sync[0], rst_n};
       latch_sync  <= {latch_sync[0], latch_q};
+      stop_sync   <= {stop_sync[0], clock_stopped};
       start_last  <= start;
       state       <= state_next;
       count       <= count_next;
@@ -163,7 +191,7 @@ module sequencer (
       cathodic_on <= state_next == CATHODIC;
       anodic_set  <= state_next == SET;
       anodic_stop <= state_next == STOP;
-      int_release <= state_next != IDLE && state_next != DONE;
+      int_release <= state_next != IDLE && state_next != LOAD && state_next != DONE;
       busy        <= state_next != IDLE;
     end
   end

@@ -6,7 +6,7 @@ Sequencer d_cosim smoke test
 * iverilog -g2012 -o build/rtl/sequencer.vvp rtl/sequencer.sv
 * d_cosim takes the module's ports in declaration order, and a bus most significant bit first.
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d]
+aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d]
 + [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d]
 + sequencer_model
 
@@ -15,8 +15,8 @@ aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d]
 * each clock edge through an unknown state, and Icarus takes 0-x and x-1 as two rising edges.
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
-ain [clk rst_n por_n start code4 code3 code2 code1 code0 latch_q]
-+ [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d] to_logic
+ain [clk rst_n por_n start code4 code3 code2 code1 code0 latch_q clock_stopped]
++ [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d] to_logic
 aout [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d]
 + [codeq4 codeq3 codeq2 codeq1 codeq0 cathodic_on anodic_set anodic_stop int_reset busy fault] to_vddd
 
@@ -54,6 +54,7 @@ rcode3 code3_source code3 100
 rcode2 code2_source code2 100
 rcode1 code1_source code1 100
 rcode0 code0_source code0 100
+rstopped clock_stopped 0 100
 
 * LATCH MODEL
 * Set 300 ns after anodic_set, cleared 100 us after it or at once by anodic_stop.
@@ -78,6 +79,7 @@ tran 10n 260u
 * MEASUREMENTS
 let half = 0.6
 let release_clocks = -1
+let load_us = -1
 let cathodic_us = -1
 let gap_us = -1
 let set_us = -1
@@ -87,6 +89,7 @@ let code_word = -1
 let stop_max = -1
 let fault_max = -1
 let busy_end = -1
+meas tran load_time trig v(codeq4) val=0.6 rise=1 targ v(int_reset) val=0.6 fall=1
 meas tran release_time trig v(int_reset) val=0.6 fall=1 targ v(cathodic_on) val=0.6 rise=1
 meas tran cathodic_time trig v(cathodic_on) val=0.6 rise=1 targ v(cathodic_on) val=0.6 fall=1
 meas tran gap_time trig v(cathodic_on) val=0.6 fall=1 targ v(anodic_set) val=0.6 rise=1
@@ -102,12 +105,14 @@ meas tran stop_max max v(anodic_stop) from=2u to=260u
 meas tran fault_max max v(fault) from=2u to=260u
 meas tran busy_end find v(busy) at=255u
 let release_clocks = release_time / 1u
+let load_us = load_time / 1u
 let cathodic_us = cathodic_time / 1u
 let gap_us = gap_time / 1u
 let set_us = set_time / 1u
 let end_delay_us = end_delay / 1u
 let done_us = done_time / 1u
 let code_word = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+echo "load_us = $&load_us"
 echo "release_clocks = $&release_clocks"
 echo "cathodic_us = $&cathodic_us"
 echo "gap_us = $&gap_us"
@@ -118,6 +123,9 @@ echo "code_q = $&code_word"
 
 * VERDICT
 let ok = 1
+if abs(load_us - 1) gt 0.01
+  let ok = 0
+end
 if abs(release_clocks - 1) gt 0.01
   let ok = 0
 end
@@ -133,7 +141,7 @@ end
 if end_delay_us lt 1.9 or end_delay_us gt 3.1
   let ok = 0
 end
-if abs(done_us - 1) gt 0.01
+if abs(done_us - 2) gt 0.01
   let ok = 0
 end
 if code_word ne 22
@@ -145,10 +153,10 @@ end
 if busy_end lt 0 or busy_end gt half
   let ok = 0
 end
-echo "input vector: clk rst_n por_n start code[4] code[3] code[2] code[1] code[0] latch_q"
+echo "input vector: clk rst_n por_n start code[4] code[3] code[2] code[1] code[0] latch_q clock_stopped"
 echo "output vector: code_q[4] code_q[3] code_q[2] code_q[1] code_q[0] cathodic_on anodic_set anodic_stop int_reset busy fault"
 if ok = 1
-  echo "PASS sequencer_cosim full cycle (code 22 latched, phases 1/100/10/1 us, ended on the latch)"
+  echo "PASS sequencer_cosim full cycle (code 22 latched 1 us before the release, phases 1/100/10/1 us, DONE 2 us, ended on the latch)"
   echo "1 passed, 0 failed"
 else
   echo "FAIL sequencer_cosim full cycle"

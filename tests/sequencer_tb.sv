@@ -15,17 +15,40 @@ module sequencer_tb;
   logic       start = 1'b0;
   logic [4:0] code = 5'd0;
   logic       latch_q = 1'b0;
+  logic       clock_stopped = 1'b0;
   logic [4:0] code_q;
   logic       cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault;
 
   sequencer dut (
-    .clk, .rst_n, .por_n, .start, .code, .latch_q,
+    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped,
     .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault
   );
 
   // CLOCK
   bit clock_running = 1'b0;
   always #(CLOCK / 2) if (clock_running) clk = ~clk;
+
+  // WATCHDOG MODEL
+  // The flag rises 5 us into a clock stop if the integrator reset is open, and falls 50 ns after
+  // the reset closes, as the watchdog does through its level shifters.
+  localparam realtime WATCHDOG_DELAY = 5000.0;
+
+  task automatic stop_clock(input realtime duration);
+    clock_running = 1'b0;
+    fork
+      begin
+        #(WATCHDOG_DELAY);
+        if (int_reset === 1'b0) clock_stopped = 1'b1;
+      end
+    join_none
+    #(duration);
+    clock_running = 1'b1;
+  endtask
+
+  always @(posedge int_reset or negedge por_n) begin
+    #50;
+    clock_stopped = 1'b0;
+  end
 
   // LATCH MODEL
   // The latch sets after the delays of level_up, latch and level_down. The comparator clears it
@@ -57,11 +80,18 @@ module sequencer_tb;
   // EDGE RECORDS
   realtime release_time, close_time, cathodic_rise, cathodic_fall, set_rise, set_fall;
   realtime stop_rise, stop_fall, busy_rise, busy_fall, fault_rise, fault_fall;
-  realtime latch_rise, latch_fall, reset_fall;
+  realtime latch_rise, latch_fall, reset_fall, resume_time;
   int      cathodic_pulses, set_pulses, stop_pulses, release_count;
   logic [4:0] code_at_cathodic_end;
 
-  always @(negedge int_reset) begin release_time = $realtime; release_count++; end
+  realtime code_change = -1.0;
+  int      code_late_releases = 0;
+  always @(code_q) code_change = $realtime;
+  always @(negedge int_reset) begin
+    release_time = $realtime;
+    release_count++;
+    if (release_time - code_change < CLOCK) code_late_releases++;
+  end
   always @(posedge int_reset) close_time = $realtime;
   always @(posedge cathodic_on) begin cathodic_rise = $realtime; cathodic_pulses++; end
   always @(negedge cathodic_on) begin cathodic_fall = $realtime; code_at_cathodic_end = code_q; end
@@ -175,14 +205,16 @@ module sequencer_tb;
     pulse_start(5'b10110);
     code = 5'b01001;
     wait_idle(400);
-    check("normal: busy rises with the release", busy_rise == release_time && busy_rise > 0.0);
+    check("normal: busy rises with LOAD, 1 clock before the release",
+          release_time - busy_rise == CLOCK && busy_rise > 0.0);
     check("normal: RELEASE lasts 1 clock", cathodic_rise - release_time == CLOCK);
     check("normal: CATHODIC lasts 100 clocks", cathodic_fall - cathodic_rise == 100 * CLOCK);
     check("normal: GAP lasts 10 clocks", set_rise - cathodic_fall == 10 * CLOCK);
     check("normal: anodic_set lasts 1 clock", set_fall - set_rise == CLOCK);
     check("normal: ANODIC ends 2 to 3 clocks after the latch clears",
           in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK));
-    check("normal: DONE lasts 1 clock", busy_fall - close_time == CLOCK);
+    check("normal: DONE lasts 2 clocks", busy_fall - close_time == 2 * CLOCK);
+    check("R14: code_q set 1 clock before int_reset falls", release_time - code_change == CLOCK);
     check("normal: one pulse of each, no anodic_stop",
           cathodic_pulses == 1 && set_pulses == 1 && stop_pulses == 0 && release_count == 1);
     check("normal: no fault", fault === 1'b0);
@@ -223,7 +255,7 @@ module sequencer_tb;
     latch_mode = NORMAL;
     latch_hold = 20000.0;
     pulse_start(5'd1);
-    check("fault: cleared by the next accepted START", fault === 1'b0 && fault_fall == release_time);
+    check("fault: cleared by the next accepted START", fault === 1'b0 && fault_fall == busy_rise && busy_rise > 0.0);
     wait_idle(400);
 
     // LATCH NEVER SET
@@ -269,7 +301,7 @@ module sequencer_tb;
     check("reset in IDLE: FAULT and code_q cleared", fault === 1'b0 && code_q === 5'd0);
     check("reset in IDLE: START during reset ignored", busy_rise < 0.0 && idle_outputs());
 
-    // RST_N IN RELEASE
+    // RST_N IN LOAD
     clear_records();
     @(negedge clk);
     rst_n = 1'b0;
@@ -279,6 +311,21 @@ module sequencer_tb;
     @(negedge clk);
     start = 1'b0;
     @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    check("reset in LOAD: back to IDLE after 1 clock, reset never opened",
+          release_count == 0 && busy_fall - busy_rise == CLOCK && busy_rise > 0.0);
+    check("reset in LOAD: no cathodic phase", cathodic_pulses == 0 && idle_outputs() && code_q === 5'd0);
+
+    // RST_N IN RELEASE
+    clear_records();
+    @(negedge clk);
+    code = 5'd5;
+    start = 1'b1;
+    rst_n = 1'b0;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (5) @(posedge clk);
     check("reset in RELEASE: back to IDLE after 1 clock",
@@ -360,7 +407,7 @@ module sequencer_tb;
     latch_mode = NORMAL;
 
     // RST_N IN DONE
-    // A one-clock pulse reaches the state machine only while it is in DONE.
+    // A one-clock pulse reaches the state machine only in the first clock of DONE.
     clear_records();
     latch_mode = NEVER_SET;
     pulse_start(5'd2);
@@ -371,8 +418,9 @@ module sequencer_tb;
     @(negedge clk);
     rst_n = 1'b1;
     wait_idle(400);
-    check("reset in DONE: FAULT cleared as DONE ends",
-          fault === 1'b0 && fault_rise > 0.0 && fault_fall == busy_fall && busy_fall - close_time == CLOCK);
+    check("reset in DONE: FAULT cleared in DONE",
+          fault === 1'b0 && fault_rise > 0.0 && fault_fall - close_time == CLOCK
+          && busy_fall - close_time == 2 * CLOCK);
     check("reset in DONE: IDLE afterwards", idle_outputs() && code_q === 5'd0);
     latch_mode = NORMAL;
 
@@ -421,6 +469,69 @@ module sequencer_tb;
     wait_idle(400);
     check("after por: next cycle runs normally",
           cathodic_fall - cathodic_rise == 100 * CLOCK && fault === 1'b0 && stop_pulses == 0);
+
+    // CLOCK STOPPED IN CATHODIC
+    clear_records();
+    latch_mode = NORMAL;
+    latch_hold = 40000.0;
+    pulse_start(5'd12);
+    @(posedge cathodic_on);
+    repeat (30) @(negedge clk);
+    stop_clock(20000.0);
+    resume_time = $realtime;
+    wait_idle(400);
+    check("stop in CATHODIC: phase resumes for its remaining clocks",
+          in_window(cathodic_fall - cathodic_rise - 100 * CLOCK, 19000.0, 20500.0));
+    check("stop in CATHODIC: FAULT 2 to 3 clocks after the clock returns",
+          fault === 1'b1 && in_window(fault_rise - resume_time, 1.5 * CLOCK, 3 * CLOCK));
+    check("stop in CATHODIC: ANODIC still ends on the comparator", stop_pulses == 0 && idle_outputs());
+
+    // CLOCK STOPPED HIGH IN WATCH, LATCH CLEARED DURING THE STOP
+    clear_records();
+    latch_hold = 20000.0;
+    pulse_start(5'd12);
+    @(posedge anodic_set);
+    repeat (10) @(posedge clk);
+    #100;
+    stop_clock(50000.0);
+    resume_time = $realtime;
+    wait_idle(400);
+    check("R20: latch cleared during a stop in WATCH still gives FAULT",
+          fault === 1'b1 && latch_fall < resume_time && close_time > resume_time && stop_pulses == 0);
+
+    // CLOCK STOPPED AS THE LATCH CLEAR PASSES THE SYNCHRONISER
+    // The latch falls two edges before the stop, so DONE begins on the first edge after it and
+    // the reset closes before the flag has passed the synchroniser.
+    clear_records();
+    latch_hold = 30000.0;
+    pulse_start(5'd12);
+    @(negedge latch_q);
+    repeat (2) @(posedge clk);
+    #100;
+    stop_clock(20000.0);
+    resume_time = $realtime;
+    wait_idle(400);
+    check("stop with DONE on the next edge: FAULT", fault === 1'b1 && close_time > resume_time);
+
+    // CLOCK STOPPED AFTER THE RESET HAS CLOSED
+    clear_records();
+    pulse_start(5'd12);
+    @(negedge latch_q);
+    repeat (3) @(posedge clk);
+    #100;
+    stop_clock(20000.0);
+    wait_idle(400);
+    check("stop in DONE after the reset closed: no FAULT", fault === 1'b0 && close_time > 0.0);
+
+    // CLOCK STOPPED IN IDLE
+    clear_records();
+    repeat (3) @(negedge clk);
+    stop_clock(20000.0);
+    pulse_start(5'd12);
+    wait_idle(400);
+    check("stop in IDLE: next cycle without FAULT",
+          fault === 1'b0 && cathodic_fall - cathodic_rise == 100 * CLOCK && stop_pulses == 0);
+    check("R14: code_q never changed within 1 clock of a release", code_late_releases == 0);
 
     finish();
   end
