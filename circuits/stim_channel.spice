@@ -8,8 +8,8 @@
 xbias VDD VSS IREF idacn idacp ibstn ibstp iint icmp imon irepn irepp bias
 
 * LOGIC INPUTS
-* CLK, RST_N, START and CODE go to the sequencer alone, so they enter it
-* through its input bridges with only their wire load.
+* START and CODE go to the sequencer alone, so they enter it through its input
+* bridges with only their wire load. CLK and RST_N also feed a level_up each.
 xwclk CLK VSS cparasitic c=20f
 xwrst RST_N VSS cparasitic c=20f
 xwstart START VSS cparasitic c=20f
@@ -22,9 +22,9 @@ xwc4 CODE4 VSS cparasitic c=20f
 * SEQUENCER
 * The d_cosim model (stim_sequencer) is defined by the deck, because the
 * compiled sequencer's path is only known there.
-aadc [CLK RST_N por_lv START CODE0 CODE1 CODE2 CODE3 CODE4 latch_lv]
-+ [d_clk d_rst_n d_por_n d_start d_code0 d_code1 d_code2 d_code3 d_code4 d_latch] stim_adc
-aseq [d_clk d_rst_n d_por_n d_start d_code4 d_code3 d_code2 d_code1 d_code0 d_latch]
+aadc [CLK RST_N por_lv START CODE0 CODE1 CODE2 CODE3 CODE4 latch_lv stop_lv]
++ [d_clk d_rst_n d_por_n d_start d_code0 d_code1 d_code2 d_code3 d_code4 d_latch d_stop] stim_adc
+aseq [d_clk d_rst_n d_por_n d_start d_code4 d_code3 d_code2 d_code1 d_code0 d_latch d_stop]
 + [d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_cath d_aset d_astop d_intr d_busy d_fault] stim_sequencer
 adac [d_cq0 d_cq1 d_cq2 d_cq3 d_cq4 d_cath d_aset d_astop d_intr d_busy d_fault]
 + [sq0 sq1 sq2 sq3 sq4 scath saset sastop sintr sbusy sfault] stim_dac
@@ -58,11 +58,19 @@ xluaset VDD VDDD VSS laset aset aset_n level_up
 xluastop VDD VDDD VSS lastop astop astop_n level_up
 xluintr VDD VDDD VSS lintr intr intr_n level_up
 xlurst VDD VDDD VSS RST_N rstn_hv rstn_hv_n level_up
+xluclk VDD VDDD VSS CLK clk_hv clk_hv_n level_up
 
 * SUPPLY MONITOR AND LEVEL SHIFTERS DOWN
-xmon VDD VSS VDDD imon rstn_hv cath intr rdy en_n intrst supply_monitor
-xldlatch VDD VDDD VSS anodic_on latch_lv level_down
+xmon VDD VSS VDDD imon rstn_hv cath intr rdy en_mon intrst mon_pb supply_monitor
+xldlatch VDD VDDD VSS anodic_q latch_lv level_down
 xldrdy VDD VDDD VSS rdy por_lv level_down
+
+* CLOCK WATCHDOG
+* Both enables pass through the watchdog, which holds them off while CLK is
+* stopped and leaves the latch set, so the anodic phase resumes with the clock.
+* The sequencer reads the latch itself, not the gated enable.
+xwd VDD VSS clk_hv clk_hv_n mon_pb intrst en_mon anodic_off en_n anodic_on stop_flag clock_watchdog
+xldstop VDD VDDD VSS stop_flag stop_lv level_down
 
 * CATHODIC PATH
 xdacn VDD VSS com_n idacn en_n cq0 cq1 cq2 cq3 cq4 dac_n
@@ -77,7 +85,7 @@ xboostp VDD VSS tap_p main_p ELEC anodic_on ibstp booster_p
 * CHARGE DETECTOR
 xint VDD VSS VREF SUM OUT intrst cq0 cq1 cq2 cq3 cq4 iint integrator
 xcmp VDD VSS SUM OUT trip icmp comparator
-xlatch VDD VSS aset trip astop rdy anodic_on anodic_off latch
+xlatch VDD VSS aset trip astop rdy anodic_q anodic_off latch
 
 * ESTIMATED WIRE LOADS
 * The electrode pad route and the two splitter cores are the long nets; the

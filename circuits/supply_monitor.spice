@@ -1,4 +1,4 @@
-.subckt supply_monitor VDD VSS VDDD IB RSTN CATH INTR RDY ENN INTRST
+.subckt supply_monitor VDD VSS VDDD IB RSTN CATH INTR RDY ENN INTRST PD
 
 * REFERENCE
 * IB and the mirror branches return through XRREF, so S is the reference for the VDDD comparator
@@ -8,7 +8,7 @@ XMND IB IB S VSS sg13_hv_nmos w=1u l=4u m=12
 * about 250 kOhm
 XRREF S VSS VSS rppd w=0.5u l=40u b=11
 XMNT PD IB S VSS sg13_hv_nmos w=1u l=4u
-XMPD PD PD VDD VDD sg13_hv_pmos w=1u l=4u
+XMPD PD PD VDD VDD sg13_hv_pmos w=1u l=4u                     ; PD also biases the clock watchdog's timers
 
 * HYSTERESIS
 * While VDDD is not valid, one more unit branch flows into XRREF and lifts S by about 65 mV.

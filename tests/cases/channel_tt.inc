@@ -21,4 +21,5 @@
 .include circuits/level_up.spice
 .include circuits/level_down.spice
 .include circuits/supply_monitor.spice
+.include circuits/clock_watchdog.spice
 .include circuits/stim_channel.spice

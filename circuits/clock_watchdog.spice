@@ -1,0 +1,68 @@
+.subckt clock_watchdog VDD VSS CLK CLKB PB INTRST ENIN ANOFF ENOUT ANON FLAG
+
+* TIMERS
+* Each capacitor charges from a 0.25 uA copy of the monitor's PMOS bias and is
+* emptied while its clock level is high, so timer A trips on a clock stuck low
+* and timer B on one stuck high. Running at 1 MHz, each rises about 0.15 V.
+XPA CA PB VDD VDD sg13_hv_pmos w=1u l=4u
+XSA CA CLK VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCA CA VSS cap_cmim w=24u l=24u                                ; 0.9 pF
+XPB CB PB VDD VDD sg13_hv_pmos w=1u l=4u
+XSB CB CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCB CB VSS cap_cmim w=24u l=24u
+
+* THRESHOLD
+* Long devices keep the crossing current small while a timer ramps slowly
+* through the threshold.
+XTAN NA CA VSS VSS sg13_hv_nmos w=0.5u l=2u
+XTAP NA CA VDD VDD sg13_hv_pmos w=1u l=2u
+XTBN NB CB VSS VSS sg13_hv_nmos w=0.5u l=2u
+XTBP NB CB VDD VDD sg13_hv_pmos w=1u l=2u
+XST STOP NA NB VDD VSS clock_watchdog_nand
+XSTB STOPB STOP VDD VSS clock_watchdog_inv
+
+* CATHODIC ENABLE
+XEN ENB ENIN STOPB VDD VSS clock_watchdog_nand
+XEO ENOUT ENB VDD VSS clock_watchdog_drv
+
+* ANODIC ENABLE
+* ANON = NOR(ANOFF, STOP). The latch's QB arrives one stage after its core, so
+* the trip still passes two stages to the enable, as it did from Q.
+XANA ANON ANOFF VSS VSS sg13_hv_nmos w=4u l=0.45u
+XANB ANON STOP VSS VSS sg13_hv_nmos w=2u l=0.45u
+XAPA AX ANOFF VDD VDD sg13_hv_pmos w=16u l=0.4u
+XAPB ANON STOP AX VDD sg13_hv_pmos w=16u l=0.4u
+
+* STOP FLAG
+* Reset-dominant NOR latch, held clear while the integrator reset is closed, so
+* only a stop that the integrator's record went through is flagged.
+XFL FLAG INTRST FLAGB VDD VSS clock_watchdog_nor
+XFLB FLAGB STOP FLAG VDD VSS clock_watchdog_nor
+
+* GATES
+.subckt clock_watchdog_inv Y A VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMP Y A VDD VDD sg13_hv_pmos w=1u l=0.45u
+.ends clock_watchdog_inv
+
+* 4x inverter for the enable line, about 200 fF
+.subckt clock_watchdog_drv Y A VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMP Y A VDD VDD sg13_hv_pmos w=4u l=0.45u
+.ends clock_watchdog_drv
+
+.subckt clock_watchdog_nand Y A B VDD VSS
+XMNA Y A X VSS sg13_hv_nmos w=1u l=0.45u
+XMNB X B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMPA Y A VDD VDD sg13_hv_pmos w=1u l=0.45u
+XMPB Y B VDD VDD sg13_hv_pmos w=1u l=0.45u
+.ends clock_watchdog_nand
+
+.subckt clock_watchdog_nor Y A B VDD VSS
+XMNA Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMNB Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMPA X A VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMPB Y B X VDD sg13_hv_pmos w=2u l=0.45u
+.ends clock_watchdog_nor
+
+.ends clock_watchdog

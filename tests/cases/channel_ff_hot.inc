@@ -1,0 +1,25 @@
+* MODELS AT FF_HOT
+.lib cornerMOSlv.lib mos_ff
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.include sg13g2_stdcell.spice
+.param vdd=3.6 vddd=1.32
+.temp 70
+
+* CELLS
+.include circuits/bias.spice
+.include circuits/dac_n.spice
+.include circuits/dac_p.spice
+.include circuits/splitter_n.spice
+.include circuits/splitter_p.spice
+.include circuits/booster_n.spice
+.include circuits/booster_p.spice
+.include circuits/integrator.spice
+.include circuits/comparator.spice
+.include circuits/latch.spice
+.include circuits/level_up.spice
+.include circuits/level_down.spice
+.include circuits/supply_monitor.spice
+.include circuits/clock_watchdog.spice
+.include circuits/stim_channel.spice

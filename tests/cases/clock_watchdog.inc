@@ -1,0 +1,155 @@
+* CLOCK WATCHDOG BLOCK TEST BODY
+* The clock stops low at 19.5 us for 20 us with the integrator reset open, then
+* high at 50 us for 20 us with the reset closed. ANOFF rises at 75 us.
+.param tramp=5u tstop=78u
+.csparam tstop_run={tstop}
+
+* SUPPLIES AND BIAS
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vsupd vddd 0 pwl(0 0 {tramp} {vddd})
+vwd vdd vdd_wd 0
+iref iref_pin 0 pwl(0 0 {tramp} 3u)
+rirefp iref_pin 0 20meg
+xbias vdd 0 iref_pin idacn idacp ibstn ibstp iint icmp imon irepn irepp bias
+vtie_n idacn 0 0
+vtie_i iint 0 0
+vtie_c icmp 0 0
+vtie_r irepn 0 0
+vtie_p idacp vdd 0
+vtie_b ibstn vdd 0
+vtie_s ibstp 0 0
+vtie_q irepp vdd 0
+xmon vdd 0 vddd imon vdd 0 0 rdy en_mon intrst_mon pb supply_monitor
+
+* CLOCK AT VDDD
+* Three stretches of 1 MHz clock and a held high level, summed in series,
+* reach the level shifter through 200 ohm with 50 ns edges.
+vclka clk_a 0 pulse(0 {vddd} 8u 50n 50n 450n 1u 12)
+vclkb clk_b clk_a pulse(0 {vddd} 40u 50n 50n 450n 1u 10)
+vclkc clk_c clk_b pwl(0 0 50u 0 50.05u {vddd} 70u {vddd} 70.05u 0)
+vclkd clk_src clk_c pulse(0 {vddd} 71u 50n 50n 450n 1u 6)
+rclk clk_src clk 200
+xluclk vdd_wd vddd 0 clk clk_hv clk_hv_n level_up
+
+* VDD-DOMAIN INPUTS
+* Monitor enable held high, latch set until ANOFF rises, integrator reset open
+* from 10 us to 45 us.
+ven en_src 0 pwl(0 0 {tramp} {vdd})
+ren en_src enin 200
+vanoff anoff_src 0 pwl(0 0 75u 0 75.002u {vdd} 76u {vdd} 76.002u 0)
+ranoff anoff_src anoff 200
+vintrst intrst_src 0 pwl(0 0 {tramp} {vdd} 10u {vdd} 10.002u 0 45u 0 45.002u {vdd})
+rintrst intrst_src intrst 200
+
+* WATCHDOG AND ITS LOADS
+xwd vdd_wd 0 clk_hv clk_hv_n pb intrst enin anoff enout anon flag clock_watchdog
+xwenn enout 0 cparasitic c=200f
+xwan anon 0 cparasitic c=200f
+xldstop vdd vddd 0 flag flag_lv level_down
+
+.option method=gear reltol=1e-4
+.control
+save v(vdd) v(vddd) v(clk) v(enout) v(anon) v(flag) v(anoff) i(vwd)
+tran 100n $&tstop_run
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let halfd = 0.5*v(vddd)[length(v(vddd))-1]
+
+* STOP WITH THE CLOCK LOW
+meas tran t_last_low when v(clk)=$&halfd fall=12
+meas tran t_en_off when v(enout)=$&half fall=1 td=20u
+meas tran t_an_off when v(anon)=$&half fall=1 td=20u
+meas tran t_resume_low when v(clk)=$&halfd rise=1 td=39u
+meas tran t_en_on when v(enout)=$&half rise=1 td=39u
+meas tran t_an_on when v(anon)=$&half rise=1 td=39u
+let stop_low = t_en_off
+if t_an_off > stop_low
+  let stop_low = t_an_off
+end
+let watchdog_low_us = (stop_low - t_last_low)*1e6
+let restart = t_en_on
+if t_an_on > restart
+  let restart = t_an_on
+end
+let restart_low_ns = (restart - t_resume_low)*1e9
+echo "watchdog_low_us = $&watchdog_low_us"
+echo "restart_low_ns = $&restart_low_ns"
+
+* STOP WITH THE CLOCK HIGH
+meas tran t_last_high when v(clk)=$&halfd rise=1 td=49.7u
+meas tran t_en_off2 when v(enout)=$&half fall=1 td=50.5u
+meas tran t_an_off2 when v(anon)=$&half fall=1 td=50.5u
+meas tran t_resume_high when v(clk)=$&halfd fall=1 td=69.5u
+meas tran t_en_on2 when v(enout)=$&half rise=1 td=69.5u
+meas tran t_an_on2 when v(anon)=$&half rise=1 td=69.5u
+let stop_high = t_en_off2
+if t_an_off2 > stop_high
+  let stop_high = t_an_off2
+end
+let watchdog_high_us = (stop_high - t_last_high)*1e6
+let restart = t_en_on2
+if t_an_on2 > restart
+  let restart = t_an_on2
+end
+let restart_high_ns = (restart - t_resume_high)*1e9
+echo "watchdog_high_us = $&watchdog_high_us"
+echo "restart_high_ns = $&restart_high_ns"
+
+* ENABLES WHILE THE CLOCK RUNS
+meas tran en_run1 min v(enout) from=12u to=19.5u
+meas tran an_run1 min v(anon) from=12u to=19.5u
+meas tran en_run2 min v(enout) from=41u to=50u
+meas tran an_run2 min v(anon) from=41u to=50u
+meas tran en_run3 min v(enout) from=72u to=74.5u
+let run_min = en_run1
+if an_run1 < run_min
+  let run_min = an_run1
+end
+if en_run2 < run_min
+  let run_min = en_run2
+end
+if an_run2 < run_min
+  let run_min = an_run2
+end
+if en_run3 < run_min
+  let run_min = en_run3
+end
+echo "running_enable_min_v = $&run_min"
+
+* FLAG
+meas tran flag_held find v(flag) at=44u
+meas tran flag_cleared find v(flag) at=47u
+meas tran flag_closed max v(flag) from=47u to=74u
+echo "flag_held_v = $&flag_held"
+echo "flag_closed_v = $&flag_closed"
+
+* GATE DELAY AND CURRENT
+meas tran anon_gate trig v(anoff) val=$&half rise=1 targ v(anon) val=$&half fall=1 td=74u
+let anon_gate_ns = anon_gate*1e9
+echo "anon_gate_ns = $&anon_gate_ns"
+meas tran i_watchdog avg i(vwd) from=42u to=49u
+let iq_watchdog_ua = i_watchdog*1e6
+echo "iq_watchdog_ua = $&iq_watchdog_ua"
+
+* VERDICT
+let ok = 1
+if watchdog_low_us < 1 or watchdog_low_us > 10 or watchdog_high_us < 1 or watchdog_high_us > 10
+  let ok = 0
+end
+if restart_low_ns < 0 or restart_low_ns > 500 or restart_high_ns < 0 or restart_high_ns > 1500
+  let ok = 0
+end
+if run_min < half
+  let ok = 0
+end
+if flag_held < half or flag_cleared > half or flag_closed > half
+  let ok = 0
+end
+if anon_gate_ns > 10
+  let ok = 0
+end
+if ok = 1
+  echo "PASS clock watchdog: enables off 1 to 10 us into a stop, back with the clock, flag only with the reset open"
+else
+  echo "FAIL clock watchdog"
+end
+.endc
