@@ -5,4 +5,5 @@ channel at code 4 at tt
 .param code=4
 .model stim_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .include tests/cases/code_check.inc
+.include tests/cases/code_verdict.inc
 .end
