@@ -43,8 +43,8 @@ rirefp iref_pin 0 20meg
 xbias vdd 0 iref_pin 0 idacp vdd ibstp 0 icmp 0 0 irepp bias
 xcmp vdd 0 sum out trip icmp comparator
 xlatch vdd 0 aset trip 0 rdy anodic_q anodic_off latch
-* The watchdog's timers are held empty by both clock inputs at VDD and get no
-* current, so its gates pass and only their delay is in the path.
+* The watchdog's timers are held empty by both heartbeat inputs at VDD and get
+* no current, so its gates pass and only their delay is in the path.
 xwd vdd 0 vdd vdd vdd vdd 0 anodic_off en_n anodic_on stop_flag clock_watchdog
 xdacp vdd 0 com_p idacp anodic_on vdd vdd vdd vdd vdd dac_p
 xsplitp vdd 0 com_p tap_p main_p sum anodic_on irepp 0 0 0 0 trim_hi splitter_p

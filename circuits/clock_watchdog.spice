@@ -1,15 +1,18 @@
-.subckt clock_watchdog VDD VSS CLK CLKB PB INTRST ENIN ANOFF ENOUT ANON FLAG
+.subckt clock_watchdog VDD VSS BEAT BEATB PB INTRST ENIN ANOFF ENOUT ANON FLAG
 
 * TIMERS
 * Each capacitor charges from a 0.25 uA copy of the monitor's PMOS bias and is
-* emptied while its clock level is high, so timer A trips on a clock stuck low
-* and timer B on one stuck high. Running at 1 MHz, each rises about 0.15 V.
+* emptied while its input is high, so timer A trips on BEAT stuck low and timer
+* B on BEAT stuck high. BEAT is CLK divided by 8 in the sequencer, so each timer
+* charges for at most 4 us (about 0.65 V) between edges and trips about 8 us
+* after the last one. Fed with CLK itself, the watchdog tripled the time points
+* of every clock cycle in the channel runs.
 XPA CA PB VDD VDD sg13_hv_pmos w=1u l=4u
-XSA CA CLK VSS VSS sg13_hv_nmos w=1u l=0.45u
-XCA CA VSS cap_cmim w=24u l=24u                                ; 0.9 pF
+XSA CA BEAT VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCA CA VSS cap_cmim w=31u l=31u                                ; 1.5 pF
 XPB CB PB VDD VDD sg13_hv_pmos w=1u l=4u
-XSB CB CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XCB CB VSS cap_cmim w=24u l=24u
+XSB CB BEATB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCB CB VSS cap_cmim w=31u l=31u
 
 * THRESHOLD
 * Long devices keep the crossing current small while a timer ramps slowly

@@ -8,8 +8,8 @@
 xbias VDD VSS IREF idacn idacp ibstn ibstp iint icmp imon irepn irepp bias
 
 * LOGIC INPUTS
-* START and CODE go to the sequencer alone, so they enter it through its input
-* bridges with only their wire load. CLK and RST_N also feed a level_up each.
+* CLK, RST_N, START and CODE go to the sequencer alone, so they enter it
+* through its input bridges with only their wire load.
 xwclk CLK VSS cparasitic c=20f
 xwrst RST_N VSS cparasitic c=20f
 xwstart START VSS cparasitic c=20f
@@ -25,9 +25,9 @@ xwc4 CODE4 VSS cparasitic c=20f
 aadc [CLK RST_N por_lv START CODE0 CODE1 CODE2 CODE3 CODE4 latch_lv stop_lv]
 + [d_clk d_rst_n d_por_n d_start d_code0 d_code1 d_code2 d_code3 d_code4 d_latch d_stop] stim_adc
 aseq [d_clk d_rst_n d_por_n d_start d_code4 d_code3 d_code2 d_code1 d_code0 d_latch d_stop]
-+ [d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_cath d_aset d_astop d_intr d_busy d_fault] stim_sequencer
-adac [d_cq0 d_cq1 d_cq2 d_cq3 d_cq4 d_cath d_aset d_astop d_intr d_busy d_fault]
-+ [sq0 sq1 sq2 sq3 sq4 scath saset sastop sintr sbusy sfault] stim_dac
++ [d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_cath d_aset d_astop d_intr d_busy d_fault d_beat] stim_sequencer
+adac [d_cq0 d_cq1 d_cq2 d_cq3 d_cq4 d_cath d_aset d_astop d_intr d_busy d_fault d_beat]
++ [sq0 sq1 sq2 sq3 sq4 scath saset sastop sintr sbusy sfault sbeat] stim_dac
 
 * A single threshold: a band between in_low and in_high passes each clock edge
 * through an unknown level, which Icarus takes as two rising edges.
@@ -46,6 +46,7 @@ xoastop lastop sastop VDDD VSS sg13g2_buf_1
 xointr lintr sintr VDDD VSS sg13g2_buf_1
 xobusy BUSY sbusy VDDD VSS sg13g2_buf_1
 xofault FAULT sfault VDDD VSS sg13g2_buf_1
+xobeat lbeat sbeat VDDD VSS sg13g2_buf_1
 
 * LEVEL SHIFTERS UP
 xlu0 VDD VDDD VSS lq0 cq0 cq0_n level_up
@@ -58,7 +59,7 @@ xluaset VDD VDDD VSS laset aset aset_n level_up
 xluastop VDD VDDD VSS lastop astop astop_n level_up
 xluintr VDD VDDD VSS lintr intr intr_n level_up
 xlurst VDD VDDD VSS RST_N rstn_hv rstn_hv_n level_up
-xluclk VDD VDDD VSS CLK clk_hv clk_hv_n level_up
+xlubeat VDD VDDD VSS lbeat beat beat_n level_up
 
 * SUPPLY MONITOR AND LEVEL SHIFTERS DOWN
 xmon VDD VSS VDDD imon rstn_hv cath intr rdy en_mon intrst mon_pb supply_monitor
@@ -66,10 +67,11 @@ xldlatch VDD VDDD VSS anodic_q latch_lv level_down
 xldrdy VDD VDDD VSS rdy por_lv level_down
 
 * CLOCK WATCHDOG
-* Both enables pass through the watchdog, which holds them off while CLK is
-* stopped and leaves the latch set, so the anodic phase resumes with the clock.
-* The sequencer reads the latch itself, not the gated enable.
-xwd VDD VSS clk_hv clk_hv_n mon_pb intrst en_mon anodic_off en_n anodic_on stop_flag clock_watchdog
+* Both enables pass through the watchdog, which holds them off while the
+* sequencer's heartbeat (CLK divided by 8) is stopped and leaves the latch set,
+* so the anodic phase resumes with the clock. The sequencer reads the latch
+* itself, not the gated enable.
+xwd VDD VSS beat beat_n mon_pb intrst en_mon anodic_off en_n anodic_on stop_flag clock_watchdog
 xldstop VDD VDDD VSS stop_flag stop_lv level_down
 
 * CATHODIC PATH

@@ -15,7 +15,8 @@ module sequencer (
   output logic       anodic_stop,
   output logic       int_reset,
   output logic       busy,
-  output logic       fault
+  output logic       fault,
+  output logic       heartbeat  // CLK divided by 8, for the clock watchdog
 );
 
   // PHASE LENGTHS IN CLOCKS
@@ -41,6 +42,7 @@ module sequencer (
   logic [1:0] latch_sync;
   logic [1:0] stop_sync;   // clock_stopped from the watchdog
   logic       start_last;
+  logic [2:0] beat;
   // Keep the binary encoding, so that por_n clears the state register to IDLE and synthesis
   // needs no flop with an asynchronous set.
   (* fsm_encoding = "none" *) logic [3:0] state;
@@ -57,6 +59,7 @@ module sequencer (
   assign stop_seen      = stop_sync[1];
   assign start_accepted = start & ~start_last & (code != 5'd0) & ~reset_request;
   assign int_reset      = ~int_release;
+  assign heartbeat      = beat[2];
 
   // NEXT STATE
   always_comb begin
@@ -170,6 +173,7 @@ module sequencer (
       latch_sync  <= 2'b00;
       stop_sync   <= 2'b00;
       start_last  <= 1'b0;
+      beat        <= 3'd0;
       state       <= IDLE;
       count       <= 8'd0;
       code_q      <= 5'd0;
@@ -184,6 +188,7 @@ module sequencer (
       latch_sync  <= {latch_sync[0], latch_q};
       stop_sync   <= {stop_sync[0], clock_stopped};
       start_last  <= start;
+      beat        <= beat + 3'd1;
       state       <= state_next;
       count       <= count_next;
       code_q      <= code_next;

@@ -7,7 +7,7 @@ Sequencer d_cosim smoke test
 * d_cosim takes the module's ports in declaration order, and a bus most significant bit first.
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d]
-+ [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d]
++ [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d]
 + sequencer_model
 
 * BRIDGES
@@ -17,8 +17,8 @@ aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d 
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 ain [clk rst_n por_n start code4 code3 code2 code1 code0 latch_q clock_stopped]
 + [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d] to_logic
-aout [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d]
-+ [codeq4 codeq3 codeq2 codeq1 codeq0 cathodic_on anodic_set anodic_stop int_reset busy fault] to_vddd
+aout [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d]
++ [codeq4 codeq3 codeq2 codeq1 codeq0 cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat] to_vddd
 
 * OUTPUT LOADS
 c4 codeq4 0 20f
@@ -32,6 +32,7 @@ cstop anodic_stop 0 20f
 cint int_reset 0 20f
 cbusy busy 0 20f
 cfault fault 0 20f
+cbeat heartbeat 0 20f
 
 * SUPPLY AND STIMULUS
 * por_n falls after time zero, because d_cosim passes on no change made at time zero.
@@ -104,6 +105,7 @@ meas tran bit0 find v(codeq0) at=50u
 meas tran stop_max max v(anodic_stop) from=2u to=260u
 meas tran fault_max max v(fault) from=2u to=260u
 meas tran busy_end find v(busy) at=255u
+meas tran beat_period trig v(heartbeat) val=0.6 rise=10 targ v(heartbeat) val=0.6 rise=11
 let release_clocks = release_time / 1u
 let load_us = load_time / 1u
 let cathodic_us = cathodic_time / 1u
@@ -111,6 +113,8 @@ let gap_us = gap_time / 1u
 let set_us = set_time / 1u
 let end_delay_us = end_delay / 1u
 let done_us = done_time / 1u
+let beat_us = beat_period / 1u
+echo "heartbeat_period_us = $&beat_us"
 let code_word = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 echo "load_us = $&load_us"
 echo "release_clocks = $&release_clocks"
@@ -153,10 +157,13 @@ end
 if busy_end lt 0 or busy_end gt half
   let ok = 0
 end
+if abs(beat_us - 8) gt 0.01
+  let ok = 0
+end
 echo "input vector: clk rst_n por_n start code[4] code[3] code[2] code[1] code[0] latch_q clock_stopped"
-echo "output vector: code_q[4] code_q[3] code_q[2] code_q[1] code_q[0] cathodic_on anodic_set anodic_stop int_reset busy fault"
+echo "output vector: code_q[4] code_q[3] code_q[2] code_q[1] code_q[0] cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat"
 if ok = 1
-  echo "PASS sequencer_cosim full cycle (code 22 latched 1 us before the release, phases 1/100/10/1 us, DONE 2 us, ended on the latch)"
+  echo "PASS sequencer_cosim full cycle (code 22 latched 1 us before the release, phases 1/100/10/1 us, DONE 2 us, ended on the latch, heartbeat 8 us)"
   echo "1 passed, 0 failed"
 else
   echo "FAIL sequencer_cosim full cycle"

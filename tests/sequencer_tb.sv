@@ -17,11 +17,11 @@ module sequencer_tb;
   logic       latch_q = 1'b0;
   logic       clock_stopped = 1'b0;
   logic [4:0] code_q;
-  logic       cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault;
+  logic       cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault, heartbeat;
 
   sequencer dut (
     .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped,
-    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault
+    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault, .heartbeat
   );
 
   // CLOCK
@@ -107,6 +107,15 @@ module sequencer_tb;
   always @(negedge latch_q) latch_fall = $realtime;
   always @(negedge rst_n) reset_fall = $realtime;
 
+  realtime beat_last = -1.0;
+  int      beat_edges = 0;
+  int      beat_bad = 0;
+  always @(heartbeat) begin
+    if (beat_last >= 0.0 && $realtime - beat_last != 4 * CLOCK) beat_bad++;
+    beat_last = $realtime;
+    beat_edges++;
+  end
+
   task automatic clear_records();
     release_time = -1.0; close_time = -1.0; cathodic_rise = -1.0; cathodic_fall = -1.0;
     set_rise = -1.0; set_fall = -1.0; stop_rise = -1.0; stop_fall = -1.0;
@@ -118,7 +127,7 @@ module sequencer_tb;
   // UNKNOWN OUTPUT MONITOR
   bit por_seen = 1'b0;
   int unknown_events = 0;
-  wire [10:0] outputs = {code_q, cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault};
+  wire [11:0] outputs = {code_q, cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault, heartbeat};
 
   always @(outputs or posedge clk or negedge clk)
     if (por_seen && $isunknown(outputs)) begin
@@ -219,6 +228,12 @@ module sequencer_tb;
           cathodic_pulses == 1 && set_pulses == 1 && stop_pulses == 0 && release_count == 1);
     check("normal: no fault", fault === 1'b0);
     check("code latched at START", code_at_cathodic_end === 5'b10110 && code_q === 5'b10110);
+
+    // HEARTBEAT
+    beat_edges = 0;
+    beat_bad = 0;
+    repeat (64) @(posedge clk);
+    check("heartbeat: one edge every 4 clocks", beat_edges == 16 && beat_bad == 0);
 
     // R1: STALE SYNCHRONISER OUTPUT
     clear_records();

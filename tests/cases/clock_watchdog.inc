@@ -1,7 +1,8 @@
 * CLOCK WATCHDOG BLOCK TEST BODY
-* The clock stops low at 19.5 us for 20 us with the integrator reset open, then
-* high at 50 us for 20 us with the reset closed. ANOFF rises at 75 us.
-.param tramp=5u tstop=78u
+* The heartbeat (CLK divided by 8, so 125 kHz) stops low at 36 us for 20 us with
+* the integrator reset open, then high at 80 us for 20 us with the reset
+* closed. ANOFF rises at 117 us.
+.param tramp=5u tstop=120u
 .csparam tstop_run={tstop}
 
 * SUPPLIES AND BIAS
@@ -21,46 +22,47 @@ vtie_s ibstp 0 0
 vtie_q irepp vdd 0
 xmon vdd 0 vddd imon vdd 0 0 rdy en_mon intrst_mon pb supply_monitor
 
-* CLOCK AT VDDD
-* Three stretches of 1 MHz clock and a held high level, summed in series,
-* reach the level shifter through 200 ohm with 50 ns edges.
-vclka clk_a 0 pulse(0 {vddd} 8u 50n 50n 450n 1u 12)
-vclkb clk_b clk_a pulse(0 {vddd} 40u 50n 50n 450n 1u 10)
-vclkc clk_c clk_b pwl(0 0 50u 0 50.05u {vddd} 70u {vddd} 70.05u 0)
-vclkd clk_src clk_c pulse(0 {vddd} 71u 50n 50n 450n 1u 6)
-rclk clk_src clk 200
-xluclk vdd_wd vddd 0 clk clk_hv clk_hv_n level_up
+* HEARTBEAT AT VDDD
+* Three stretches of heartbeat and a held high level, summed in series, reach
+* the level shifter through 200 ohm with 50 ns edges, as from the sequencer's
+* output buffer.
+vbeata beat_a 0 pulse(0 {vddd} 8u 50n 50n 3.95u 8u 4)
+vbeatb beat_b beat_a pulse(0 {vddd} 56u 50n 50n 3.95u 8u 3)
+vbeatc beat_c beat_b pwl(0 0 80u 0 80.05u {vddd} 100u {vddd} 100.05u 0)
+vbeatd beat_src beat_c pulse(0 {vddd} 104u 50n 50n 3.95u 8u 2)
+rbeat beat_src beat 200
+xlubeat vdd_wd vddd 0 beat beat_hv beat_hv_n level_up
 
 * VDD-DOMAIN INPUTS
 * Monitor enable held high, latch set until ANOFF rises, integrator reset open
-* from 10 us to 45 us.
+* from 10 us to 64 us.
 ven en_src 0 pwl(0 0 {tramp} {vdd})
 ren en_src enin 200
-vanoff anoff_src 0 pwl(0 0 75u 0 75.002u {vdd} 76u {vdd} 76.002u 0)
+vanoff anoff_src 0 pwl(0 0 117u 0 117.002u {vdd} 118u {vdd} 118.002u 0)
 ranoff anoff_src anoff 200
-vintrst intrst_src 0 pwl(0 0 {tramp} {vdd} 10u {vdd} 10.002u 0 45u 0 45.002u {vdd})
+vintrst intrst_src 0 pwl(0 0 {tramp} {vdd} 10u {vdd} 10.002u 0 64u 0 64.002u {vdd})
 rintrst intrst_src intrst 200
 
 * WATCHDOG AND ITS LOADS
-xwd vdd_wd 0 clk_hv clk_hv_n pb intrst enin anoff enout anon flag clock_watchdog
+xwd vdd_wd 0 beat_hv beat_hv_n pb intrst enin anoff enout anon flag clock_watchdog
 xwenn enout 0 cparasitic c=200f
 xwan anon 0 cparasitic c=200f
 xldstop vdd vddd 0 flag flag_lv level_down
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(vddd) v(clk) v(enout) v(anon) v(flag) v(anoff) i(vwd)
+save v(vdd) v(vddd) v(beat) v(enout) v(anon) v(flag) v(anoff) i(vwd)
 tran 100n $&tstop_run
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let halfd = 0.5*v(vddd)[length(v(vddd))-1]
 
-* STOP WITH THE CLOCK LOW
-meas tran t_last_low when v(clk)=$&halfd fall=12
-meas tran t_en_off when v(enout)=$&half fall=1 td=20u
-meas tran t_an_off when v(anon)=$&half fall=1 td=20u
-meas tran t_resume_low when v(clk)=$&halfd rise=1 td=39u
-meas tran t_en_on when v(enout)=$&half rise=1 td=39u
-meas tran t_an_on when v(anon)=$&half rise=1 td=39u
+* STOP WITH THE HEARTBEAT LOW
+meas tran t_last_low when v(beat)=$&halfd fall=4
+meas tran t_en_off when v(enout)=$&half fall=1 td=37u
+meas tran t_an_off when v(anon)=$&half fall=1 td=37u
+meas tran t_resume_low when v(beat)=$&halfd rise=1 td=55u
+meas tran t_en_on when v(enout)=$&half rise=1 td=55u
+meas tran t_an_on when v(anon)=$&half rise=1 td=55u
 let stop_low = t_en_off
 if t_an_off > stop_low
   let stop_low = t_an_off
@@ -74,13 +76,13 @@ let restart_low_ns = (restart - t_resume_low)*1e9
 echo "watchdog_low_us = $&watchdog_low_us"
 echo "restart_low_ns = $&restart_low_ns"
 
-* STOP WITH THE CLOCK HIGH
-meas tran t_last_high when v(clk)=$&halfd rise=1 td=49.7u
-meas tran t_en_off2 when v(enout)=$&half fall=1 td=50.5u
-meas tran t_an_off2 when v(anon)=$&half fall=1 td=50.5u
-meas tran t_resume_high when v(clk)=$&halfd fall=1 td=69.5u
-meas tran t_en_on2 when v(enout)=$&half rise=1 td=69.5u
-meas tran t_an_on2 when v(anon)=$&half rise=1 td=69.5u
+* STOP WITH THE HEARTBEAT HIGH
+meas tran t_last_high when v(beat)=$&halfd rise=1 td=79u
+meas tran t_en_off2 when v(enout)=$&half fall=1 td=81u
+meas tran t_an_off2 when v(anon)=$&half fall=1 td=81u
+meas tran t_resume_high when v(beat)=$&halfd fall=1 td=99u
+meas tran t_en_on2 when v(enout)=$&half rise=1 td=99u
+meas tran t_an_on2 when v(anon)=$&half rise=1 td=99u
 let stop_high = t_en_off2
 if t_an_off2 > stop_high
   let stop_high = t_an_off2
@@ -94,12 +96,12 @@ let restart_high_ns = (restart - t_resume_high)*1e9
 echo "watchdog_high_us = $&watchdog_high_us"
 echo "restart_high_ns = $&restart_high_ns"
 
-* ENABLES WHILE THE CLOCK RUNS
-meas tran en_run1 min v(enout) from=12u to=19.5u
-meas tran an_run1 min v(anon) from=12u to=19.5u
-meas tran en_run2 min v(enout) from=41u to=50u
-meas tran an_run2 min v(anon) from=41u to=50u
-meas tran en_run3 min v(enout) from=72u to=74.5u
+* ENABLES WHILE THE HEARTBEAT RUNS
+meas tran en_run1 min v(enout) from=14u to=36u
+meas tran an_run1 min v(anon) from=14u to=36u
+meas tran en_run2 min v(enout) from=57u to=80u
+meas tran an_run2 min v(anon) from=57u to=80u
+meas tran en_run3 min v(enout) from=101u to=116.5u
 let run_min = en_run1
 if an_run1 < run_min
   let run_min = an_run1
@@ -116,17 +118,17 @@ end
 echo "running_enable_min_v = $&run_min"
 
 * FLAG
-meas tran flag_held find v(flag) at=44u
-meas tran flag_cleared find v(flag) at=47u
-meas tran flag_closed max v(flag) from=47u to=74u
+meas tran flag_held find v(flag) at=63u
+meas tran flag_cleared find v(flag) at=66u
+meas tran flag_closed max v(flag) from=66u to=116u
 echo "flag_held_v = $&flag_held"
 echo "flag_closed_v = $&flag_closed"
 
 * GATE DELAY AND CURRENT
-meas tran anon_gate trig v(anoff) val=$&half rise=1 targ v(anon) val=$&half fall=1 td=74u
+meas tran anon_gate trig v(anoff) val=$&half rise=1 targ v(anon) val=$&half fall=1 td=116u
 let anon_gate_ns = anon_gate*1e9
 echo "anon_gate_ns = $&anon_gate_ns"
-meas tran i_watchdog avg i(vwd) from=42u to=49u
+meas tran i_watchdog avg i(vwd) from=58u to=74u
 let iq_watchdog_ua = i_watchdog*1e6
 echo "iq_watchdog_ua = $&iq_watchdog_ua"
 
@@ -135,7 +137,7 @@ let ok = 1
 if watchdog_low_us < 1 or watchdog_low_us > 10 or watchdog_high_us < 1 or watchdog_high_us > 10
   let ok = 0
 end
-if restart_low_ns < 0 or restart_low_ns > 500 or restart_high_ns < 0 or restart_high_ns > 1500
+if restart_low_ns < 0 or restart_low_ns > 500 or restart_high_ns < 0 or restart_high_ns > 500
   let ok = 0
 end
 if run_min < half
@@ -148,7 +150,7 @@ if anon_gate_ns > 10
   let ok = 0
 end
 if ok = 1
-  echo "PASS clock watchdog: enables off 1 to 10 us into a stop, back with the clock, flag only with the reset open"
+  echo "PASS clock watchdog: enables off 1 to 10 us into a stop, back with the heartbeat, flag only with the reset open"
 else
   echo "FAIL clock watchdog"
 end
