@@ -9,8 +9,8 @@ capacitor array at every code from 1 to 31 at tt
 .param bit4={floor(code/16)-2*floor(code/32)}
 * The tap current of a phase at this code, delivered in a tenth of the time, so
 * the swing is near 0.91 V at every code. At code 1 the feedback factor is about
-* 1/32 and the loop settles with about 4 us, so the swing is read 25 us after
-* the input ends and its start 20 us after the reset opens.
+* 1/32 and the loop's time constant about 4 us, so the swing is read 25 us
+* after the input ends and its start 20 us after the reset opens.
 .param iin={code*227n}
 .csparam tin_at={tin}
 .csparam tint_at={tint}
@@ -76,7 +76,7 @@ while index < 31
   let value = index + 1
   alterparam code = $&value
   reset
-  tran 50n $&tend_at
+  tran 200n $&tend_at
   let t_start = tin_at - 0.1u
   let t_read = tend_at - 0.1u
   let t_unit = tin_at + 2u

@@ -29,9 +29,10 @@ module sequencer_tb;
   always #(CLOCK / 2) if (clock_running) clk = ~clk;
 
   // WATCHDOG MODEL
-  // The flag rises 5 us into a clock stop if the integrator reset is open, and falls 50 ns after
-  // the reset closes, as the watchdog does through its level shifters.
-  localparam realtime WATCHDOG_DELAY = 5000.0;
+  // The flag rises 8 us into a clock stop, the latest that the heartbeat allows, if the integrator
+  // reset is open, and falls 50 ns after the reset closes, as the watchdog does through its level
+  // shifters.
+  localparam realtime WATCHDOG_DELAY = 8000.0;
 
   task automatic stop_clock(input realtime duration);
     clock_running = 1'b0;

@@ -6,8 +6,8 @@ The first run of the capacitor-array test found the swing 21.7 % short at code 1
 
 ## Cause
 
-The test drives each code with the tap charge of a phase in a tenth of its time, so OUT ramps at about 91 mV/us. At code 1 one unit (2.5 pF) closes the loop around about 77 pF on SUM, so the feedback factor is about 1/32 and the loop settles with a time constant near 4 us. OUT therefore lagged the ramp by about 0.35 V, and the swing was read 1.9 us after the input ended, with most of that lag left. The array was wired correctly.
+The test drives each code with the tap charge of a phase in a tenth of its time, so OUT ramps at about 91 mV/us. At code 1 one unit (2.5 pF) closes the loop around the 75 pF of the unselected units on SUM, so the feedback factor is about 1/32 and the loop settles with a time constant near 4 us. OUT therefore lagged the ramp by about 0.35 V, and the swing was read 1.9 us after the input ended, with most of that lag left. The array was wired correctly.
 
 ## Fix
 
-The test reads the start level 20 us after the integrator reset opens and the swing 25 us after the input ends, more than six time constants at code 1. The channel's own ramp is ten times slower and its gap lasts 10 us, so the whole-channel runs were not affected.
+The test reads the start level 20 us after the integrator reset opens and the swing 25 us after the input ends, more than six time constants at code 1.
