@@ -110,4 +110,9 @@ xwq1 cq1 VSS cparasitic c=100f
 xwq2 cq2 VSS cparasitic c=100f
 xwq3 cq3 VSS cparasitic c=100f
 xwq4 cq4 VSS cparasitic c=100f
+xwanq anodic_q VSS cparasitic c=20f
+xwanoff anodic_off VSS cparasitic c=20f
+xwenm en_mon VSS cparasitic c=20f
+xwbeat beat VSS cparasitic c=20f
+xwbeatn beat_n VSS cparasitic c=20f
 .ends stim_channel
