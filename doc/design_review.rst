@@ -123,3 +123,51 @@ eased for any of them.
        by about three times in area, or auto-zero goes in while the boosters
        idle.
      - mismatch command at code 1 (later work); listed in signoff/pending
+   * - R12
+     - With CLK stopped 1 us into CATHODIC, DAC_N kept sinking 93 uA with no
+       bound, because cathodic_on and anodic_set are registers and both
+       RST_N and the timeout need the clock.
+     - serious
+     - A VDD-domain clock watchdog holds both DAC enables off from 4 us to
+       8 us after the last CLK edge until the clock runs again. It takes
+       the sequencer's heartbeat (CLK divided by 8) through its own
+       level_up, and two timers charged from the monitor's bias line and
+       emptied on either heartbeat level catch a stop low or high. The
+       latch stays set, so the anodic phase resumes with the clock.
+     - own tests clock_watchdog_tt, clock_watchdog_ss_cold and
+       clock_watchdog_ff_hot (block, heartbeat stopped low and high);
+       clock_stop_cathodic and clock_stop_anodic (whole channel at tt)
+   * - R14
+     - The code reached the capacitor array on the edge that opened the
+       integrator reset, so part of 77.5 pF times the OTA offset stayed on
+       SUM (about 30 pC at the electrode per sigma of offset).
+     - minor
+     - A LOAD state applies the code one clock before RELEASE, with the
+       reset still closed.
+     - Icarus sequencer bench (code_q settled one clock before every
+       release); own test sequencer_cosim (1 us from code_q to the release)
+   * - R15
+     - At code 1 the 0.3 nC residual bound of the code tests equalled the
+       phase charge, so a P tap share 1.9 times too high (anodic 53 us,
+       residual -0.14 nC) passed.
+     - minor
+     - The bound is 20 pC plus 3 % of the cathodic charge, and the anodic
+       phase must last 100 us +- 15 us. Code 1 stays in CI, codes 2 to 16
+       moved to ``make codes``, and a block test of the capacitor array
+       covers every code in CI.
+     - own tests code_check_known (the failing case, which the old bound
+       passed), code_check_balanced, code_1 and cap_array; ``make codes``
+   * - R20
+     - A long clock stop lets leakage move the integrator's record. If the
+       comparator cleared the latch during the stop, the sequencer counted
+       an end by the comparator with FAULT low.
+     - serious
+     - The watchdog sets a flag on a stop while the integrator reset is
+       open, held until the reset closes. The sequencer reads it through
+       a level_down and its synchroniser and raises FAULT for that cycle.
+       DONE lasts two clocks, so a flag caught on the edge that closes the
+       reset is still seen.
+     - Icarus sequencer bench (stops in CATHODIC, in WATCH with the latch
+       cleared during the stop, on the edge before DONE, after the reset
+       closed and in IDLE); own tests clock_stop_cathodic and
+       clock_stop_anodic end with FAULT

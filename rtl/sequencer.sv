@@ -188,7 +188,9 @@ module sequencer (
       latch_sync  <= {latch_sync[0], latch_q};
       stop_sync   <= {stop_sync[0], clock_stopped};
       start_last  <= start;
-      beat        <= beat + 3'd1;
+      // The heartbeat is also cleared while a reset is held in IDLE, so it starts from a known count
+      // even where por_n has not reached the flops.
+      beat        <= (state == IDLE && reset_request) ? 3'd0 : beat + 3'd1;
       state       <= state_next;
       count       <= count_next;
       code_q      <= code_next;
