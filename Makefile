@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl channel own-tests signoff test clean
+.PHONY: all rtl channel own-tests codes signoff test clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ channel: rtl
 
 own-tests: rtl
 	bash tests/run.sh
+
+# Whole-channel code tests at codes 2 to 16, recorded in doc/notes/code-runs.md
+codes: rtl
+	bash tests/codes.sh
 
 signoff: rtl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

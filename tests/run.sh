@@ -30,10 +30,14 @@ tests=(
   "powerup_vddd_first|bash tests/ngspice.sh tests/powerup_vddd_first.sp"
   "reset_in_gap|bash tests/ngspice.sh tests/reset_in_gap.sp"
   "code_1|bash tests/ngspice.sh tests/code_1.sp"
-  "code_2|bash tests/ngspice.sh tests/code_2.sp"
-  "code_4|bash tests/ngspice.sh tests/code_4.sp"
-  "code_8|bash tests/ngspice.sh tests/code_8.sp"
-  "code_16|bash tests/ngspice.sh tests/code_16.sp"
+  "code_check_known|bash tests/ngspice.sh tests/code_check_known.sp"
+  "code_check_balanced|bash tests/ngspice.sh tests/code_check_balanced.sp"
+  "cap_array|bash tests/ngspice.sh tests/cap_array.sp"
+  "clock_watchdog_tt|bash tests/ngspice.sh tests/clock_watchdog_tt.sp"
+  "clock_watchdog_ss_cold|bash tests/ngspice.sh tests/clock_watchdog_ss_cold.sp"
+  "clock_watchdog_ff_hot|bash tests/ngspice.sh tests/clock_watchdog_ff_hot.sp"
+  "clock_stop_cathodic|bash tests/ngspice.sh tests/clock_stop_cathodic.sp"
+  "clock_stop_anodic|bash tests/ngspice.sh tests/clock_stop_anodic.sp"
 )
 
 run_one() {
