@@ -31,7 +31,8 @@ eased for any of them.
      - serious
      - Booster input pairs sized by area for a small offset; see S3 for the
        budget now set.
-     - mismatch command at code 1 (later work, listed in signoff/pending)
+     - mismatch command at codes 31 and 1 (booster_offset_n_mv,
+       booster_offset_p_mv, code1_anodic_us); see R13
    * - R3
      - The idle polarity's booster kept moving charge between ELEC and its
        floating splitter, which the integrator never saw.
@@ -42,8 +43,8 @@ eased for any of them.
    * - R4
      - booster_p could not reach its offset with a 70 um2 NMOS pair.
      - serious with R2 and R3
-     - Input pair and load sized by area (see S3).
-     - mismatch command (later work, listed)
+     - Input pair and load sized by area (see S3, R19).
+     - mismatch command (booster_offset_p_mv)
    * - R5
      - The P splitter's channel charge kept flowing into ELEC after the DAC
        gates switched, so trip to DAC off came to 180 to 240 ns.
@@ -116,10 +117,42 @@ eased for any of them.
      - A 0.5 mV booster offset sigma already gives about 0.36 % false
        timeouts at code 1, above the 0.1 % that would call for auto-zero.
      - serious
-     - The booster offset budget is now 0.35 mV sigma including the load,
-       which puts the code-1 timeout near 3.8 sigma (under 0.01 %). The
-       first-cut boosters reach 0.68 mV (booster_n) and 0.54 mV (booster_p)
-       in 20 fixed-seed mismatch runs at tt, so the case stays open: either the input pairs and loads grow
-       by about three times in area, or auto-zero goes in while the boosters
-       idle.
-     - mismatch command at code 1 (later work); listed in signoff/pending
+     - The booster offset budget is 0.35 mV sigma including the load. The
+       first-cut boosters gave 0.73 mV (booster_n) and 0.47 mV (booster_p)
+       in the mismatch command. The boosters were redrawn under R13 and R19.
+     - mismatch command at codes 31 and 1; see R13
+   * - R13
+     - The first-cut boosters (0.73 mV and 0.47 mV sigma in 29 samples of
+       the mismatch command) put the code-1 anodic width at 102.5 us with
+       14.8 us sigma, so about 0.6 % of channels time out at code 1 with
+       the 95 % bound on sigma.
+     - serious
+     - Larger input pairs and rppd-degenerated mirror loads. Both boosters
+       now reach 0.26 mV and 0.29 mV, and the code-1 width 101.0 us with
+       6.2 us sigma, so the timeout lies more than 6 sigma out.
+     - mismatch command, 30 samples at tt and 2.9 V; note "Booster offset"
+   * - R16
+     - The booster-offset note quoted 20 fixed-seed samples that no bench,
+       target or script of the project makes.
+     - minor
+     - The mismatch command prints the booster offsets and shares of every
+       sample, and the note quotes only its runs, by commit and seeds.
+     - mismatch command; note "Booster offset"
+   * - R19
+     - A 400 um2 NMOS pair alone gives booster_p 0.5 mV, so a better load
+       cannot reach 0.35 mV.
+     - serious
+     - booster_p has a 1400 um2 NMOS pair and booster_n a 1000 um2 PMOS
+       pair with its wells at VDD, both with degenerated loads. The second
+       stage matches the load's current density, so no systematic offset
+       is left (under 0.06 mV mean in 30 samples).
+     - mismatch command (booster_offset_n_mv, booster_offset_p_mv);
+       stability command at every corner
+   * - R22
+     - Thirty samples bound sigma only within a factor of 1.28 at 95 %, so
+       they cannot show a code-1 timeout rate of 0.1 %.
+     - minor
+     - The rate is quoted from the sample mean of the code-1 anodic width
+       and its chi-square bound on sigma, and a 300-sample run is a make
+       target outside CI.
+     - make mismatch-code1; note "Code-1 timeout rate"
