@@ -116,13 +116,10 @@ eased for any of them.
      - A 0.5 mV booster offset sigma already gives about 0.36 % false
        timeouts at code 1, above the 0.1 % that would call for auto-zero.
      - serious
-     - The booster offset budget is now 0.35 mV sigma including the load,
-       which puts the code-1 timeout near 3.8 sigma (under 0.01 %). The
-       first-cut boosters reach 0.68 mV (booster_n) and 0.54 mV (booster_p)
-       in 20 fixed-seed mismatch runs at tt, so the case stays open: either the input pairs and loads grow
-       by about three times in area, or auto-zero goes in while the boosters
-       idle.
-     - mismatch command at code 1 (later work); listed in signoff/pending
+     - The booster offset budget is 0.35 mV sigma including the load. The
+       first-cut boosters gave 0.73 mV (booster_n) and 0.47 mV (booster_p)
+       in the mismatch command. The boosters were redesigned under R13 and R19.
+     - mismatch command at codes 31 and 1; see R13
    * - R18
      - Bus resistance in the drawn splitter moves the split. A straight
        Metal1 MAIN bus of 300 um by 2 um fed along its length shifts it by
@@ -189,7 +186,7 @@ eased for any of them.
      - serious
      - Input pairs of 1,000 um2 (N) and 1,400 um2 (P) with rppd-degenerated
        mirror loads. The mismatch command gives 0.257 mV and 0.287 mV over
-       30 fixed-seed samples at tt and 2.9 V.
+       30 fixed-seed samples at tt and 2.9 V (first cut 0.73 mV and 0.47 mV).
      - mismatch command (booster_offset_n_mv, booster_offset_p_mv,
        code1_anodic_us); stability command at every corner
    * - R16
