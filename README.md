@@ -41,7 +41,13 @@ static pins.
         anodic_set, anodic_stop, int_reset
     supply monitor --> DAC enables, latch reset, integrator reset,
         and the sequencer's asynchronous clear
+    clock watchdog (sequencer heartbeat) --> DAC enables off when the
+        clock stops, and a flag that raises FAULT for that cycle
 ```
+
+The splitter_n and splitter_p cores are drawn in common centroid from the
+kit's device cells by layout/splitter.py (`make layout`, GDS never
+committed) and simulated after extraction; see doc/splitter_layout.md.
 
 ## Results
 
@@ -103,6 +109,14 @@ make channel    # the whole channel at tt, printing its residual charge
 make test       # build from source, own tests, signoff run, pending list
 ```
 
+Longer runs outside CI, whose results are recorded in doc/notes/:
+
+| Target | Runs |
+|---|---|
+| `make -j2 crossings` | trip, compliance, stability and channel benches at four crossings of the ranges |
+| `make codes` | the whole channel at codes 2, 4, 8 and 16 |
+| `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
+
 `.ci/run` installs what the project uses and calls `make test`. The last
 line of `make test` counts the own tests as `N passed, N failed`.
 
@@ -112,7 +126,8 @@ line of `make test` counts the own tests as `N passed, N failed`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block; stim_channel.spice is the top level |
 | rtl/ | the phase sequencer in SystemVerilog |
-| benches/ | ngspice decks run by `signoff` |
+| benches/ | ngspice decks and command benches run by `signoff` |
+| layout/ | the KLayout script that draws the splitter cores, and its picture generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | own tests: Icarus bench, ngspice decks, measurement checks |
 | doc/ | design review table, datasheet and notes on design failures |
