@@ -22,7 +22,7 @@ ln -s "$root" "$run/root"
 sed "s|\$ROOT|./root|g" "$root/$deck" > "$run/run.sp"
 
 cd "$run"
-timeout 1800 ngspice -b run.sp > run.log 2>&1
+timeout 5400 ngspice -b run.sp > run.log 2>&1
 status=$?
 cat run.log | grep -E '^(PASS|FAIL)|= ' | tail -n 40
 

@@ -51,9 +51,13 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 
 ## Results
 
-All figures come from the transistor schematics (no layout is drawn yet),
-simulated in ngspice by `signoff run` in a test run of `.ci/run` on a fresh
-clone with an empty HOME, with the kit's models. Rows still open are listed
+The figures below come from the transistor schematics, simulated in ngspice
+by `signoff run` in a test run of `.ci/run` on a fresh clone with an empty
+HOME, with the kit's models, on the first-cut boosters before the splitter
+cores were drawn. They have not yet been renewed on the present design
+(redesigned boosters, clock watchdog, extracted splitters); the single runs
+made on it so far are in doc/notes/code1-timeout-rate.md,
+doc/notes/booster-offset.md and doc/splitter_layout.md. Rows still open are listed
 in signoff/pending, which `make test` prints.
 
 | Row | Limit | Figure | Corner | Run |
@@ -77,20 +81,26 @@ The compliance figures are below the simulator's relative tolerance
 over the range: the regulated cascodes give an output resistance of tens of
 gigaohms.
 
-CPU time of each bench, from `/usr/bin/time` around `signoff sim` at one
-corner, measured while a CI run shared the machine (the channel took 10 to
-12 CPU minutes on an idle machine):
+CPU time of each bench at one corner, from `/usr/bin/time` around
+`signoff sim` or the own test, measured while other runs shared the machine
+(so they run high):
 
-| Bench | Corner | CPU time |
-|---|---|---|
-| channel | tt | 15.9 min |
-| trip | tt | 2.8 min |
-| stability | tt | 5.0 min |
-| compliance | ss_cold, its only corner | 3.4 min |
+| Run | Corner | CPU time | Netlist |
+|---|---|---|---|
+| channel bench | tt | 24.7 min | extracted splitters, first-cut watchdog absent |
+| trip bench | tt | 3.7 min | extracted splitters |
+| stability command | ss_cold / ff_hot | 9.6 / 5.1 min | schematic |
+| compliance bench | ss_cold | 5.8 min | schematic |
+| mismatch command | tt, one sample | 1.2 to 2 min | schematic |
+| split bench | tt | 1.1 min (N), 0.8 min (P) | extracted |
+| own test code_1 | tt | 46.7 min | schematic splitters, watchdog |
+| own test clock_stop_cathodic | tt | 46.6 min | schematic splitters, watchdog |
+| own test cap_array | tt | 2.4 min | schematic |
 
-The channel run is about twice the 5 CPU minutes planned; its profile is in
-the design note "Channel run time". The mismatch, model and logic-flow rows have
-no bench yet.
+The total CPU time of `.ci/run` on the present design has not been
+measured yet. From the figures above it is likely above the 200 CPU
+minutes allowed: three channel corners, thirty mismatch samples and four
+whole-channel own tests dominate it. This is listed in signoff/pending.
 
 RST_N must be held low for at least 50 us after VDD is in range, because the
 supply monitor ignores a reset given during its power-on delay.
