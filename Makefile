@@ -44,7 +44,7 @@ test: rtl
 	tail -n 1 build/own-tests.log; \
 	exit $$status
 
-# Crossings of the specification's ranges, once outside CI (make -j4 crossings);
+# Crossings of the specification's ranges, once outside CI (make -j2 crossings);
 # the figures go into doc/notes/crossings.md
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := trip compliance stability channel
