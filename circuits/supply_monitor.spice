@@ -55,6 +55,15 @@ XNA4 INTRSTB INTRN RDY VDD VSS supply_monitor_nand
 XIV9 INTRSTN INTRSTB VDD VSS supply_monitor_inv
 XIV10 INTRST INTRSTN VDD VSS supply_monitor_drv
 
+* ESTIMATED WIRE LOADS
+* The comparator and hysteresis nodes carry a few fF of wire and junction when
+* drawn. Without them the hysteresis snap has no time constant, and with VDD up
+* and VDDD ramping slowly the simulator's step collapsed at the trip.
+XWNB NB VSS cparasitic c=5f
+XWO2 O2 VSS cparasitic c=5f
+XWVALID VALID VSS cparasitic c=5f
+XWH H VSS cparasitic c=5f
+
 * GATES
 .subckt supply_monitor_inv Y A VDD VSS
 XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u

@@ -44,7 +44,12 @@ let qch = abs(vch)*200n*1e9
 meas tran charge_nc max qch
 let t_end = tstop_run - 1u
 meas tran rdy_after find v(xdut.rdy) at=$&t_end
+* A run that stopped early has no figure at the end, so it fails here too.
+let t_last = time[length(time)-1]
 let ok = 1
+if t_last < t_end
+  let ok = 0
+end
 if charge_nc >= 0.1
   let ok = 0
 end
