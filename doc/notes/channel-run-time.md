@@ -28,3 +28,28 @@ A profile of the first 140 us of the channel deck at tt (schematic, ngspice `rus
 - 70 to 140 us (cathodic phase): 3,596 points, about 51 a clock cycle, and about 22 after each clock edge, where the step falls to a few picoseconds and grows back.
 
 A sine clock of the same frequency, which has no breakpoints, saved only 15 % of the points, so most of the cost comes from the events at the sequencer's input bridge rather than from the edges of the bench's pulse source. `reltol=1e-3` stops with "timestep too small" during the rail ramp. The run therefore stays at about 10 CPU minutes, twice the 5 minutes planned; this is left open.
+
+## Tolerance of the whole-channel runs
+
+A clean-clone CI run at commit d60e843 took 207 CPU minutes; the four whole-channel own tests
+(code_1, reset_in_gap and both clock stops) took about 19 minutes each and the extracted channel
+bench about 24 minutes a corner. A time-step trace of two clock cycles in the cathodic phase shows
+where the points go: each of the four corners of the bench's clock pulse restarts the step at
+0.01 ns to 0.2 ns, and the step then doubles back to 200 ns, about 12 points a corner. A deck
+with only the clock source, its 200 ohm and 20 fF, and the sequencer's bridges takes 54 points a
+cycle, so this floor is set by the clock and not by the channel.
+
+The tolerance sets how fast the step grows back. The same full-scale cycle at tt (schematic, own
+runs in one folder each, no mismatch):
+
+| reltol | residual (nC) | anodic (us) | cathodic (nC) | CPU (min) |
+|---|---|---|---|---|
+| 1e-4 | -0.011120 | 98.581 | 9.2572 | 16.4 |
+| 1e-3 | -0.011165 | 98.576 | 9.2567 | 10.4 |
+
+The residual moves by 0.05 pC, a thousandth of the model-agreement band, so the channel bench,
+the clock-stop tests and the power-up tests now run at reltol 1e-3. The earlier stop with
+"timestep too small" at 1e-3 during the rail ramp does not recur since the supply monitor carries
+its wire loads (note "Power-up with VDD first stopped at the supply monitor's trip"). The block
+benches (trip, compliance, stability, split, mismatch) keep 1e-4, since they resolve figures of
+0.01 % to 0.1 %.
