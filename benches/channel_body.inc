@@ -42,6 +42,4 @@ xdut vdd 0 vddd iref_pin vref elec clk rst_n start c0 c1 c2 c3 c4
 cfault fault 0 50f
 cbusy busy 0 50f
 
-* reltol 1e-3: the residual at tt moved by 0.05 pC against 1e-4 and the run took 37 %
-* less CPU (note "Channel run time").
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu

@@ -44,8 +44,7 @@ xdut vdd 0 vddd iref_pin vref elec clk rst_n start c0 c1 c2 c3 c4
 cfault fault 0 50f
 cbusy busy 0 50f
 
-* The tolerance of the channel bench body (note "Channel run time")
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 .control
 save v(vdd) v(vddd) v(ech) v(vret) v(fault) v(busy) i(vmeas)
 + v(xdut.intrst) v(xdut.en_n) v(xdut.anodic_on) v(xdut.astop)

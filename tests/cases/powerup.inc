@@ -34,8 +34,7 @@ xdut vdd 0 vddd iref_pin vref elec clk rst_n start c0 c1 c2 c3 c4
 + tn0 tn1 tn2 tn3 tn4 tp0 tp1 tp2 tp3 tp4 fault busy stim_channel
 cfault fault 0 50f
 cbusy busy 0 50f
-* The tolerance and solver of the channel bench body (note "Channel run time")
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4
 
 .control
 save v(vdd) v(vddd) v(ech) v(vret) v(xdut.rdy) v(xdut.en_n) v(xdut.anodic_on)

@@ -47,9 +47,8 @@ runs in one folder each, no mismatch):
 | 1e-4 | -0.011120 | 98.581 | 9.2572 | 16.4 |
 | 1e-3 | -0.011165 | 98.576 | 9.2567 | 10.4 |
 
-The residual moves by 0.05 pC, a thousandth of the model-agreement band, so the channel bench,
-the clock-stop tests and the power-up tests now run at reltol 1e-3. The earlier stop with
-"timestep too small" at 1e-3 during the rail ramp does not recur since the supply monitor carries
-its wire loads (note "Power-up with VDD first stopped at the supply monitor's trip"). The block
-benches (trip, compliance, stability, split, mismatch) keep 1e-4, since they resolve figures of
-0.01 % to 0.1 %.
+The residual moves by 0.05 pC, a thousandth of the model-agreement band, but the looser
+tolerance does not hold elsewhere. With reltol 1e-3 the extracted channel bench at ff_hot stopped
+with "timestep too small" at 31.4 us, where the supply monitor's power-on capacitor passes the
+threshold of its first inverter, and the own whole-channel tests with the splitter wiring stopped
+at 1 us (node com_n) and at 31.7 us. The whole-channel decks therefore stay at reltol 1e-4.
