@@ -1,5 +1,6 @@
 channel at code 16 at tt
 .include tests/cases/channel_tt.inc
+.include tests/cases/splitter_wiring.inc
 .include benches/channel_body.inc
 .include benches/trim.inc
 .param code=16

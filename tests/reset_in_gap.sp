@@ -1,5 +1,6 @@
 reset applied in the interphase gap at tt
 .include tests/cases/channel_tt.inc
+.include tests/cases/splitter_wiring.inc
 .include benches/channel_body.inc
 .include benches/trim.inc
 .model stim_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
