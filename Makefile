@@ -79,6 +79,12 @@ layout-png: layout
 test: layout
 signoff: layout
 
+# The whole channel with CLK stopped for 2 ms in mid-anodic, outside CI because a
+# whole-channel run costs about 18 CPU minutes; recorded in doc/notes/clock-stop-anodic.md
+.PHONY: clock-stop-anodic
+clock-stop-anodic: rtl
+	bash tests/ngspice.sh tests/clock_stop_anodic.sp
+
 # 300 samples of the mismatch command for the code-1 timeout rate, outside CI
 .PHONY: mismatch-code1
 mismatch-code1:

@@ -145,7 +145,8 @@ eased for any of them.
        latch stays set, so the anodic phase resumes with the clock.
      - own tests clock_watchdog_tt, clock_watchdog_ss_cold and
        clock_watchdog_ff_hot (block, heartbeat stopped low and high);
-       clock_stop_cathodic and clock_stop_anodic (whole channel at tt)
+       clock_stop_cathodic (whole channel at tt); ``make clock-stop-anodic``
+       outside CI (2 ms stop, recorded in its note)
    * - R14
      - The code reached the capacitor array on the edge that opened the
        integrator reset, so part of 77.5 pF times the OTA offset stayed on
@@ -178,8 +179,8 @@ eased for any of them.
        reset is still seen.
      - Icarus sequencer bench (stops in CATHODIC, in WATCH with the latch
        cleared during the stop, on the edge before DONE, after the reset
-       closed and in IDLE); own tests clock_stop_cathodic and
-       clock_stop_anodic end with FAULT
+       closed and in IDLE); own test clock_stop_cathodic and
+       ``make clock-stop-anodic`` end with FAULT
    * - R13
      - The first-cut boosters were estimated at 0.68 mV (N) and 0.54 mV (P)
        of offset sigma, which times out about 1 % of channels at code 1.
@@ -214,7 +215,11 @@ eased for any of them.
      - serious
      - Mismatch samples are short block runs, the whole-channel code tests
        at codes 2 to 16 moved to ``make codes``, the faults aim at an own
-       block test and at LVS, and the crossings run outside CI.
+       block test and at LVS, and the crossings run outside CI. The
+       whole-channel decks stay at reltol 1e-4 (1e-3 stopped at ff_hot),
+       so the 2 ms clock stop also moved out of CI, to
+       ``make clock-stop-anodic``, and the power-up tests end 20 us after
+       the release.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.

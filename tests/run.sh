@@ -62,7 +62,6 @@ tests=(
   "clock_watchdog_ss_cold|bash tests/ngspice.sh tests/clock_watchdog_ss_cold.sp"
   "clock_watchdog_ff_hot|bash tests/ngspice.sh tests/clock_watchdog_ff_hot.sp"
   "clock_stop_cathodic|bash tests/ngspice.sh tests/clock_stop_cathodic.sp"
-  "clock_stop_anodic|bash tests/ngspice.sh tests/clock_stop_anodic.sp"
 )
 
 run_one() {

@@ -1,6 +1,6 @@
 * POWER-UP BENCH BODY
 .param code=31
-.param trelease=750u tstop=800u
+.param trelease=750u tstop=770u
 .csparam tstop_run={tstop}
 
 * SUPPLIES AND REFERENCES
@@ -13,9 +13,9 @@ iref iref_pin 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} 3u)
 rirefp iref_pin 0 20meg
 
 * LOGIC INPUTS
-* The host starts the clock 20 us before it releases RST_N, once both rails
+* The host starts the clock 5 us before it releases RST_N, once both rails
 * are up.
-vclk clk_src 0 pulse(0 {vddd} {trelease-20u} 50n 50n 450n 1u)
+vclk clk_src 0 pulse(0 {vddd} {trelease-5u} 50n 50n 450n 1u)
 rclk clk_src clk 200
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
 rrst rst_src rst_n 200
