@@ -57,9 +57,11 @@ VINJP BTAPP TAPP DC 0 AC 1
 IINJP 0 MAINP DC 0 AC 0
 
 * CONVERGENCE
-.nodeset v(COMN)=0.28 v(TAPN)=0.42 v(MAINN)=0.42 v(xbn.out)=1.3 v(xbn.x)=1.0 v(xbn.d)=1.0 v(xbn.t)=1.35
-.nodeset v(COMP)={vdd-0.3} v(TAPP)={vdd-0.45} v(MAINP)={vdd-0.45} v(xbp.out)={vdd-1.5}
-.nodeset v(xbp.x)={vdd-1.1} v(xbp.d)={vdd-1.1} v(xbp.t)={vdd-1.6}
+* Nodesets at the settled operating point of a transient run at ff, 70 C, 2.9 V, where the older
+* set left the operating point unsettled (note "Booster stability bench at ff, 70 C, 2.9 V").
+.nodeset v(COMN)=0.29 v(TAPN)=0.45 v(MAINN)=0.45 v(xbn.out)=1.24 v(xbn.x)=0.87 v(xbn.d)=0.86 v(xbn.t)=1.57
+.nodeset v(COMP)={vdd-0.34} v(TAPP)={vdd-0.5} v(MAINP)={vdd-0.5} v(xbp.out)={vdd-1.42}
+.nodeset v(xbp.x)={vdd-1.0} v(xbp.d)={vdd-1.0} v(xbp.t)={vdd-1.34} v(sum)={vdd/2} v(out)={vdd/2}
 * The shunt keeps the off trim stacks solvable. It adds at most 40 pA, 2e-3 of the tap current at code 1.
 .option method=gear reltol=1e-4 klu gshunt=1e-11
 
