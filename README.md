@@ -126,6 +126,7 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | `make -j2 crossings` | trip, compliance, stability and channel benches at four crossings of the ranges |
 | `make codes` | the whole channel at codes 2, 4, 8 and 16 |
 | `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
+| `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
 
 `.ci/run` installs what the project uses and calls `make test`. The last
 line of `make test` counts the own tests as `N passed, N failed`.
