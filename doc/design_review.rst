@@ -187,7 +187,9 @@ eased for any of them.
      - serious
      - Input pairs of 1,000 um2 (N) and 1,400 um2 (P) with rppd-degenerated
        mirror loads. The mismatch command gives 0.257 mV and 0.287 mV over
-       30 fixed-seed samples at tt and 2.9 V (first cut 0.73 mV and 0.47 mV).
+       30 fixed-seed samples at tt and 2.9 V (first cut 0.73 mV and 0.47 mV),
+       and 0.231 mV and 0.282 mV over 300 samples with the extracted
+       splitter cores.
      - mismatch command (booster_offset_n_mv, booster_offset_p_mv,
        code1_anodic_us); stability command at every corner
    * - R16
@@ -225,6 +227,7 @@ eased for any of them.
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.
      - minor
      - The rate is quoted from the sample mean and the 95 % upper bound of
-       sigma. ``make mismatch-code1`` runs 300 samples outside CI; it has
-       not been run yet and stays listed.
+       sigma. ``make mismatch-code1`` runs 300 samples outside CI: code 1
+       lasts 99.2 us +- 6.4 us, the widest sample 119.5 us, and the 150 us
+       timeout lies 7.4 bounded sigma out.
      - note on booster offset; ``make mismatch-code1``

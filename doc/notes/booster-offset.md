@@ -36,3 +36,7 @@ The first cut and attempt 1 have 29 samples each. In the first-cut run the compa
 ## Result
 
 Attempt 2 meets 0.35 mV on both boosters. The code-1 timeout rate that follows is in the note "Code-1 timeout rate".
+
+With the splitter cores drawn and extracted, the same command gives 0.210 mV (N) and 0.296 mV (P)
+over the 30 samples of the CI run at commit d60e843, and 0.231 mV and 0.282 mV over 300 samples
+(`make mismatch-code1`, same circuits); both runs are described in the note "Code-1 timeout rate".

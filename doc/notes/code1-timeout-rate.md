@@ -24,4 +24,32 @@ For comparison, the first-cut boosters gave 102.5 us and 14.8 us over 29 samples
 
 ## Estimate from 300 samples
 
-`make mismatch-code1` runs the same command for 300 samples into build/mismatch-code1. Its figures are not recorded here yet.
+Run: `signoff sim signoff/stim.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-code1`
+(the command of `make mismatch-code1`, with three jobs), tt, 2.9 V, seeds 1 to 300, splitter cores
+extracted with capacitance, the other blocks from their schematics, circuits of commit d60e843
+(unchanged at 5b86a59, where it ran), started 2026-12-23 16:56 UTC and finished 19:25 UTC on a
+machine shared with other runs. All 300 samples gave every figure.
+
+| Figure | Sigma | Mean | Least | Greatest |
+|---|---|---|---|---|
+| booster_offset_n_mv | 0.231 mV | -0.017 mV | -0.750 mV | +0.668 mV |
+| booster_offset_p_mv | 0.282 mV | +0.005 mV | -0.735 mV | +0.827 mV |
+| comparator_offset_mv | 1.92 mV | -0.13 mV | -4.68 mV | +4.63 mV |
+| comparator_delay_ns | 1.65 ns | 42.6 ns | 39.2 ns | 46.2 ns |
+| tap_share_n (code 31) | 0.22 % of the share | 0.0075729 | 0.0075232 | 0.0076205 |
+| tap_share_p (code 31) | 0.27 % of the share | 0.0075757 | 0.0075140 | 0.0076300 |
+| tap_share_n_code1 | 3.9 % of the share | 0.0075535 | 0.0066462 | 0.0083948 |
+| tap_share_p_code1 | 4.6 % of the share | 0.0075697 | 0.0065678 | 0.0085171 |
+| code1_anodic_us | 6.40 us | 99.16 us | 84.0 us | 119.5 us |
+| residual_nc (untrimmed, code 31) | 0.0365 nC | -0.014 nC | -0.099 nC | +0.104 nC |
+
+Both booster sigmas are below the 0.35 mV budget. With 299 degrees of freedom the 95 % upper
+bound of sigma is 1.0725 times the sample sigma, 6.87 us, so the 150 us timeout lies 7.4 bounded
+sigma above the mean: under a normal tail the rate is near 7e-14, and the widest of the 300
+samples ended at 119.5 us, 30 us short of the timeout. Either way the code-1 timeout rate is far
+below 0.1 %. The residual row at 300 samples gives mean - 3 sigma = -0.124 nC and mean + 3 sigma
+= +0.096 nC against 0.6 nC.
+
+The CI's own 30-sample run of the same command on the extracted cores (clean-clone `.ci/run` at
+commit d60e843) gave 0.210 mV and 0.296 mV for the booster offsets, 1.93 mV for the comparator and
+100.0 us +- 5.77 us for code 1 (bounded sigma 7.38 us, 6.8 sigma to the timeout).
