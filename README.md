@@ -51,56 +51,57 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 
 ## Results
 
-The figures below come from the transistor schematics, simulated in ngspice
-by `signoff run` in a test run of `.ci/run` on a fresh clone with an empty
-HOME, with the kit's models, on the first-cut boosters before the splitter
-cores were drawn. They have not yet been renewed on the present design
-(redesigned boosters, clock watchdog, extracted splitters); the single runs
-made on it so far are in doc/notes/code1-timeout-rate.md,
-doc/notes/booster-offset.md and doc/splitter_layout.md. Rows still open are listed
-in signoff/pending, which `make test` prints.
+The figures below come from `signoff run` in a clean-clone run of `.ci/run`
+(empty HOME) at commit 5d2a3c1, in ngspice with the kit's models. The two
+splitter cores are simulated as their extracted layouts (capacitance only),
+every other block from its transistor schematic. Rows still open are listed
+in signoff/pending, which `make test` prints; the crossings of the ranges,
+the 300 mismatch samples and the code runs are in doc/notes/crossings.md,
+doc/notes/code1-timeout-rate.md and doc/notes/code-runs.md.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Residual charge, full scale, trimmed | within 0.1 nC | +0.016 nC | tt | channel bench, trim 16/16 |
-| Residual charge, typical trim held | within 0.3 nC | +0.014 / +0.016 nC | ss_cold / ff_hot | channel bench |
+| Residual charge, full scale, trimmed | within 0.1 nC | -0.012 nC | tt | channel bench, trim 16/16 |
+| Residual charge, typical trim held | within 0.3 nC | -0.015 / -0.009 nC | ss_cold / ff_hot | channel bench |
+| Residual charge, untrimmed, mismatch, mean +- 3 sigma | within 0.6 nC | -0.138 to +0.104 nC | tt, 2.9 V, 30 samples | mismatch command |
 | Anodic phase ended by the comparator | 1 | 1 at every corner | tt, ss_cold, ff_hot | channel bench |
-| Anodic phase width | | 98.8 / 98.5 / 99.2 us | tt / ss_cold / ff_hot | channel bench |
+| Anodic phase width | | 98.6 / 98.2 / 98.9 us | tt / ss_cold / ff_hot | channel bench |
 | Cathodic charge | | 9.26 / 9.12 / 9.38 nC | tt / ss_cold / ff_hot | channel bench |
-| Quiescent current | 120 uA or less | 94 uA (90 / 96 uA at ss_cold / ff_hot) | tt | channel bench |
+| Quiescent current | 120 uA or less | 96 uA (92 / 99 uA at ss_cold / ff_hot) | tt | channel bench |
 | Largest gate voltage | | 3.3 / 2.9 / 3.6 V, the rail | tt / ss_cold / ff_hot | channel bench |
 | Trip to DAC off, 10 mV step | 200 ns or less | 34.9 / 34.8 / 36.1 ns | tt / ss_cold / ff_hot | trip bench |
 | Trip to DAC off, 9.1 mV/us ramp | | 63 / 59 / 68 ns | tt / ss_cold / ff_hot | trip bench |
-| Output compliance, current | within 2 % | 7e-6 % | ss_cold | compliance bench |
-| Output compliance, tap fraction | | 4e-5 % | ss_cold | compliance bench |
+| Output compliance, current | within 2 % | 1.7e-5 % | ss_cold | compliance bench |
+| Output compliance, tap fraction | | 5.4e-5 % | ss_cold | compliance bench |
 | Integrator phase margin | 60 deg or more | 82 / 83 / 73 deg | tt / ss_cold / ff_hot | stability command |
-| Booster phase margin | 45 deg or more | 63 / 70 / 56 deg | tt / ss_cold / ff_hot | stability command |
+| Booster phase margin | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | stability command |
+| Booster offset sigma | 0.35 mV or less | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
+| Splitter tap share error | within 1 % | -0.25 / -0.29 / -0.15 % (N), -0.10 / -0.10 / -0.04 % (P) | tt / ss_cold / ff_hot | split benches, extracted cores |
+
+The model rows (model agreement, the 5 Hz offset) and the logic rows (the
+sequencer's sign-off bench, reset, slacks and routing) are not measured yet.
 
 The compliance figures are below the simulator's relative tolerance
 (1e-4), so they say only that the current moves by less than about 0.01 %
 over the range: the regulated cascodes give an output resistance of tens of
 gigaohms.
 
-CPU time of each bench at one corner, from `/usr/bin/time` around
-`signoff sim` or the own test, measured while other runs shared the machine
-(so they run high):
+## CPU time
+
+The clean-clone `.ci/run` at commit 5d2a3c1 took CPU_TOTAL CPU minutes
+(`/usr/bin/time`, user and system, WALL_TOTAL minutes of wall time on a machine
+that one other run of three ngspice jobs shared). The allowance is 200 CPU minutes.
+Single runs at one corner, measured in the same days on a shared machine:
 
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
-| channel bench | tt | 24.7 min | extracted splitters, first-cut watchdog absent |
-| trip bench | tt | 3.7 min | extracted splitters |
-| stability command | ss_cold / ff_hot | 9.6 / 5.1 min | schematic |
-| compliance bench | ss_cold | 5.8 min | schematic |
-| mismatch command | tt, one sample | 1.2 to 2 min | schematic |
+| channel bench | tt | 23.6 min | extracted splitters |
+| own whole-channel tests (code_1, reset_in_gap, clock_stop_cathodic) | tt | 18.1 to 18.3 min each | schematic, splitter bus wiring |
+| own power-up tests | tt | 5.3 min (VDD first), 4.8 min (VDDD first) | schematic, splitter bus wiring |
+| mismatch command | tt, one sample | 1.3 to 1.5 min (wall time of a sample in the 300-sample run) | extracted splitters |
 | split bench | tt | 1.1 min (N), 0.8 min (P) | extracted |
-| own test code_1 | tt | 46.7 min | schematic splitters, watchdog |
-| own test clock_stop_cathodic | tt | 46.6 min | schematic splitters, watchdog |
-| own test cap_array | tt | 2.4 min | schematic |
-
-The total CPU time of `.ci/run` on the present design has not been
-measured yet. From the figures above it is likely above the 200 CPU
-minutes allowed: three channel corners, thirty mismatch samples and four
-whole-channel own tests dominate it. This is listed in signoff/pending.
+| `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
+| `make codes` (outside CI), one code | tt | 18.3 to 20.5 min | schematic, splitter bus wiring |
 
 RST_N must be held low for at least 50 us after VDD is in range, because the
 supply monitor ignores a reset given during its power-on delay.

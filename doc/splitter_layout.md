@@ -41,9 +41,10 @@ All figures come from the extracted layouts (capacitance only) in `signoff run s
 | LVS | match | match |
 | Area | 64,624 um2 | 28,175 um2 |
 | Extracted wiring capacitance | 2,387 fF | 972 fF |
-| tap_share at tt, ss_cold, ff_hot (limit -1 % to +1 %) | +0.234, +0.237, +0.221 % | +0.075, +0.096, +0.055 % |
+| tap_share at tt, ss_cold, ff_hot (limit -1 % to +1 %), first-cut boosters | +0.234, +0.237, +0.221 % | +0.075, +0.096, +0.055 % |
+| tap_share at tt, ss_cold, ff_hot, present boosters (clean-clone CI at commit 5d2a3c1) | -0.253, -0.294, -0.154 % | -0.100, -0.099, -0.043 % |
 
-The split bench on the schematic of splitter_n gives +0.233 % at tt (`signoff sim signoff/splitter_n.toml split --corner tt --schematic`), so the error belongs to the circuit and the drawn core adds less than 0.001 % to it. One split run takes about 70 CPU seconds (N) or 50 CPU seconds (P) at tt.
+With the first-cut boosters the split bench on the schematic of splitter_n gave +0.233 % at tt (`signoff sim signoff/splitter_n.toml split --corner tt --schematic`), so the error belongs to the circuit and the drawn core adds less than 0.001 % to it. Since the boosters were redesigned (larger input pairs, degenerated loads) the split has moved by about -0.5 % (N) and -0.17 % (P); this has not been traced further, and the figures stay within the row. One split run takes about 70 CPU seconds (N) or 50 CPU seconds (P) at tt.
 
 ## In the channel
 
