@@ -52,3 +52,15 @@ tolerance does not hold elsewhere. With reltol 1e-3 the extracted channel bench 
 with "timestep too small" at 31.4 us, where the supply monitor's power-on capacitor passes the
 threshold of its first inverter, and the own whole-channel tests with the splitter wiring stopped
 at 1 us (node com_n) and at 31.7 us. The whole-channel decks therefore stay at reltol 1e-4.
+
+## The heartbeat's share
+
+The same trace over 88.9 us to 97 us holds two heartbeat edges, in 89 us to 90 us and 93 us to
+94 us: those microseconds take about 228 points against about 50 for each microsecond without
+an edge. Each edge passes the kit output buffer at VDDD, the watchdog's level_up and its timer
+switches, each a transition of a few hundred picoseconds taken in steps of about 10 ps. With the
+heartbeat held still (a diagnostic run only, in which the watchdog then stopped the DACs) the
+cathodic phase took 62 points a microsecond against 92. A longer timer switch (L 8 um instead of
+0.45 um) made the discharge slower and cost more points (3,088 against 2,751 from 70 us to
+100 us), so it was not kept. chgtol 1e-13 at reltol 1e-4 stopped at the monitor's power-on trip
+(31.8 us) like reltol 1e-3.
