@@ -85,6 +85,12 @@ signoff: layout
 clock-stop-anodic: rtl
 	bash tests/ngspice.sh tests/clock_stop_anodic.sp
 
+# The whole channel with RST_N applied in the interphase gap, outside CI for the same
+# reason; its last run is recorded in doc/notes/clock-stop-anodic.md
+.PHONY: reset-in-gap
+reset-in-gap: rtl
+	bash tests/ngspice.sh tests/reset_in_gap.sp
+
 # 300 samples of the mismatch command for the code-1 timeout rate, outside CI
 .PHONY: mismatch-code1
 mismatch-code1:

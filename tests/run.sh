@@ -53,7 +53,6 @@ tests=(
   "mismatch_comparator_measure_falls_back|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_comparator_measure_falls_back.sp"
   "powerup_vdd_first|bash tests/ngspice.sh tests/powerup_vdd_first.sp"
   "powerup_vddd_first|bash tests/ngspice.sh tests/powerup_vddd_first.sp"
-  "reset_in_gap|bash tests/ngspice.sh tests/reset_in_gap.sp"
   "code_1|bash tests/ngspice.sh tests/code_1.sp"
   "code_check_known|bash tests/ngspice.sh tests/code_check_known.sp"
   "code_check_balanced|bash tests/ngspice.sh tests/code_check_balanced.sp"
