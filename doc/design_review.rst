@@ -65,7 +65,7 @@ eased for any of them.
      - serious
      - RST_N is synchronised; once the cathodic phase has begun it ends that
        phase and lets the anodic phase finish before idling.
-     - Icarus sequencer bench (RST_N in every state); own test reset_in_gap
+     - Icarus sequencer bench (RST_N in every state); ``make reset-in-gap`` (whole channel, outside CI)
    * - R8
      - Rail-to-rail gates see 3.6 V against the 3.3 V rating of the HV
        devices.
@@ -219,9 +219,10 @@ eased for any of them.
        at codes 2 to 16 moved to ``make codes``, the faults aim at an own
        block test and at LVS, and the crossings run outside CI. The
        whole-channel decks stay at reltol 1e-4 (1e-3 stopped at ff_hot),
-       so the 2 ms clock stop also moved out of CI, to
-       ``make clock-stop-anodic``, and the power-up tests end 20 us after
-       the release.
+       so the 2 ms clock stop and the reset in the gap moved out of CI, to
+       ``make clock-stop-anodic`` and ``make reset-in-gap``, and the
+       power-up tests end 20 us after the release. The clean-clone CI took
+       210 CPU minutes with the reset test still in it.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.

@@ -96,11 +96,12 @@ Single runs at one corner, measured in the same days on a shared machine:
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
 | channel bench | tt | 23.6 min | extracted splitters |
-| own whole-channel tests (code_1, reset_in_gap, clock_stop_cathodic) | tt | 18.1 to 18.3 min each | schematic, splitter bus wiring |
+| own whole-channel tests (code_1, clock_stop_cathodic) | tt | 18.1 to 18.3 min each (15.3 to 15.5 min on a quiet machine) | schematic, splitter bus wiring |
 | own power-up tests | tt | 5.3 min (VDD first), 4.8 min (VDDD first) | schematic, splitter bus wiring |
 | mismatch command | tt, one sample | 1.3 to 1.5 min (wall time of a sample in the 300-sample run) | extracted splitters |
 | split bench | tt | 1.1 min (N), 0.8 min (P) | extracted |
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
+| `make reset-in-gap` (outside CI) | tt | about 16 min (wall, quiet machine) | schematic, splitter bus wiring |
 | `make codes` (outside CI), one code | tt | 18.3 to 20.5 min | schematic, splitter bus wiring |
 
 RST_N must be held low for at least 50 us after VDD is in range, because the
@@ -128,6 +129,7 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | `make codes` | the whole channel at codes 2, 4, 8 and 16 |
 | `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
 | `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
+| `make reset-in-gap` | the whole channel with RST_N applied in the interphase gap |
 
 `.ci/run` installs what the project uses and calls `make test`. The last
 line of `make test` counts the own tests as `N passed, N failed`.

@@ -1,4 +1,6 @@
-# Clock stopped for 2 ms in mid-anodic
+# Whole-channel tests kept out of CI
+
+## Clock stopped for 2 ms in mid-anodic
 
 `make clock-stop-anodic` runs tests/clock_stop_anodic.sp: the whole channel at tt (3.3 V, 27 C,
 schematic cells with the extracted wiring of the splitter buses, no mismatch) at code 31, with CLK
@@ -19,3 +21,12 @@ Last run, at commit 715f10d, 18.2 CPU minutes (machine shared with other runs), 
 
 For comparison, clock_stop_cathodic in the same batch: enable off 4.62 us after the last edge,
 -0.430 nC while stopped, residual -0.034 nC, FAULT high at the end.
+
+## Reset in the interphase gap
+
+`make reset-in-gap` runs tests/reset_in_gap.sp: the same channel at code 31 with RST_N held low for
+2 us, 5 us into the gap. The sequencer must still run the anodic phase, because the integrator holds
+the only record of the charge delivered, and end idle. It left CI for the same reason, after the
+clean-clone CI at commit 278d265 had taken 210 CPU minutes. Its last run was in that CI (15.9
+minutes of wall time, one core of a quiet 8-core machine), PASS: residual -0.011 nC (bound 0.1 nC),
+anodic 98.56 us, cathodic 9.255 nC, BUSY low at the end.
