@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+# The channel model at every code from the block runs at tt (3.3 V, 27 C, no
+# mismatch, schematic splitters), beside the transistor runs of the same codes.
+# Writes build/model-codes/model_codes.csv and doc/notes/model-codes.md.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+run="$root/build/model-codes"
+rm -rf "$run"
+mkdir -p "$run"
+bash "$root/benches/spiceinit.sh" "$run"
+cd "$run"
+
+# BLOCK RUNS AT 3.3 V
+for part in paths comparator; do
+  sed 's/^\.param vdd=2\.9$/.param vdd=3.3/' "$root/benches/mismatch_$part.sp" > "$part.sp"
+  grep -q '^\.param vdd=3\.3$' "$part.sp" || { echo "no supply parameter in mismatch_$part.sp"; exit 1; }
+  timeout 1200 ngspice -b "$part.sp" > "$part.log" 2>&1
+  if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "$part.log"; then
+    echo "$part run failed, see $run/$part.log"
+    exit 1
+  fi
+done
+cat paths.log comparator.log > figures.txt
+
+# MODEL AT EVERY CODE
+figure() {
+  sed -n -E "s/^$2 = ([-+0-9.eE]+)\$/\\1/p" "$1" | tail -n 1
+}
+echo "code,model_residual_nc,model_anodic_us,model_ended,transistor_residual_nc" > model_codes.csv
+for code in $(seq 1 31); do
+  if ! vvp -n "$root/build/model/cycle_tb.vvp" +figures=figures.txt +code=$code > "model_$code.log" 2>&1; then
+    echo "model run at code $code failed, see $run/model_$code.log"
+    exit 1
+  fi
+  residual=$(figure "model_$code.log" residual_nc)
+  anodic=$(figure "model_$code.log" anodic_us)
+  ended=$(figure "model_$code.log" comparator_ended)
+  if [ -z "$residual" ] || [ -z "$anodic" ] || [ -z "$ended" ]; then
+    echo "model run at code $code gave no figure, see $run/model_$code.log"
+    exit 1
+  fi
+  transistors=""
+  case $code in
+    1|2|4|8|16) transistors=$(figure "$root/build/tests/code_$code/run.log" residual_nc 2>/dev/null) ;;
+    31) transistors=$(figure "$root/build/signoff/stim/spec/channel/tt/channel.log" residual_nc 2>/dev/null) ;;
+  esac
+  echo "$code,$residual,$anodic,$ended,$transistors" >> model_codes.csv
+done
+
+# NOTE
+{
+  echo "# Model residual at every code"
+  echo
+  echo "Written by \`make model-codes\` (benches/model_codes.sh) from its last run, and committed with it."
+  echo
+  echo "The channel model takes its parameters from the block runs of the output paths and the"
+  echo "comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one"
+  echo "cycle at each code. The transistor column is the whole channel at the same corner and trim,"
+  echo "from the own test at code 1 and the runs of \`make codes\` (schematic splitters with the"
+  echo "extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores), where"
+  echo "their logs were present in build/. Codes without a transistor run are marked as not run."
+  echo
+  echo "| Code | Model residual (nC) | Model anodic (us) | Ended by comparator | Transistor residual (nC) |"
+  echo "|---|---|---|---|---|"
+  tail -n +2 model_codes.csv | while IFS=, read -r code residual anodic ended transistors; do
+    echo "| $code | $residual | $anodic | $ended | ${transistors:-not run} |"
+  done
+  echo
+  echo "Run: \`make model-codes\` on commit $(git -C "$root" rev-parse --short HEAD), finished $(date -u '+%Y-%m-%d %H:%M') UTC."
+} > "$root/doc/notes/model-codes.md"
+cat "$root/doc/notes/model-codes.md"
