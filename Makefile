@@ -95,3 +95,16 @@ reset-in-gap: rtl
 .PHONY: mismatch-code1
 mismatch-code1:
 	signoff sim signoff/stim.toml mismatch --corner tt --samples 300 -j 2 --out build/mismatch-code1
+
+# MODEL
+# The real-number model of the channel with its cycle and train testbenches, in Icarus
+.PHONY: model
+MODEL_SOURCES := model/stim_channel.sv rtl/sequencer.sv
+
+model: build/model/cycle_tb.vvp build/model/train_tb.vvp
+
+build/model/%_tb.vvp: model/%_tb.sv $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $< $(MODEL_SOURCES)
+
+rtl: model

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module stim_channel #(
-  parameter real REFRESH_NS = 100.0  // step of the visible analog state
+  parameter real REFRESH_NS = 100.0  // step of the visible analog state, 0 for none
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -101,7 +101,8 @@ module stim_channel #(
   real   figure_values[$];
 
   function automatic bit is_space(input byte character);
-    return character == " " || character == "\t" || character == "\n" || character == "\r";
+    // Codes rather than escapes, which not every simulator reads in a string
+    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
   endfunction
 
   function automatic bit is_digit(input byte character);
@@ -321,10 +322,21 @@ module stim_channel #(
   int      level = 0;          // code_q as applied to DAC and array
   realtime last_update = 0.0;
 
+  // C_H over one interval, with (1 - exp(-x)) / x from its series where x is small, so that a
+  // very large R_F (the closed-form tests use 1e30 ohm) loses no precision.
   task automatic advance();
     real span = ($realtime - last_update) * 1.0e-9;
+    real x, decay, charging;
     if (span > 0.0) begin
-      v_ch = i_elec * rf + (v_ch - i_elec * rf) * $exp(-span / (rf * ch));
+      x = span / (rf * ch);
+      if (x < 1.0e-4) begin
+        charging = 1.0 - x / 2.0 + x * x / 6.0;
+        decay = 1.0 - x * charging;
+      end else begin
+        decay = $exp(-x);
+        charging = (1.0 - decay) / x;
+      end
+      v_ch = v_ch * decay + i_elec * span / ch * charging;
       q_elec += i_elec * span;
       if (record_open) q_int += record_rate * span;
     end
@@ -347,7 +359,7 @@ module stim_channel #(
     sink_next   = sink_enable;
     source_next = source_enable;
     open_next   = !integrator_reset;
-    if (!sink_on && !source_on && code_q !== 5'bx) level = code_q;
+    if (!sink_on && !source_on && !$isunknown(code_q)) level = code_q;
 
     // INTEGRATOR RESET
     if (!open_next) q_int = 0.0;
@@ -402,19 +414,22 @@ module stim_channel #(
   bit      below = 1'b0;
 
   task automatic compare();
-    bit below_next;
+    bit      below_next;
+    realtime crossing_next = -1.0;
     if (record_open && level > 0) below_next = q_int <= capacitance(level) * comparator_offset;
     else below_next = comparator_offset > 0.0;
-    crossing_at = -1.0;
     if (!below_next && record_rate < 0.0 && level > 0)
-      crossing_at = $realtime
-                    + (q_int - capacitance(level) * comparator_offset) / -record_rate * 1.0e9;
-    -> crossing_plan;
+      crossing_next = $realtime
+                      + (q_int - capacitance(level) * comparator_offset) / -record_rate * 1.0e9;
+    if (crossing_next != crossing_at) begin
+      crossing_at = crossing_next;
+      -> crossing_plan;
+    end
     if (below_next && !below) begin
       trip_at = $realtime + comparator_delay * 1.0e9;
       -> trip_plan;
     end
-    if (!below_next) begin
+    if (!below_next && below) begin
       trip_at = -1.0;
       comparator_trip = 1'b0;
       -> trip_plan;
@@ -458,7 +473,8 @@ module stim_channel #(
   // EVENTS
   always @(sink_enable, source_enable, integrator_reset, code_q) update();
 
-  always #(REFRESH_NS) update();
+  // A step of 0 leaves the state to the events alone
+  initial if (REFRESH_NS > 0.0) forever #(REFRESH_NS) update();
 
   // IDLE IN CLOSED FORM
   // C_H discharges through R_F without advancing simulation time, so the sequencer's clock and

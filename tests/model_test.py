@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_DIR = ROOT / "tests/cases"
+BASE = CASES_DIR / "model_equal.txt"
+CYCLE = ROOT / "build/model/cycle_tb.vvp"
+TRAIN = ROOT / "build/model/train_tb.vvp"
+RUNS = ROOT / "build/tests/model"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+CATHODIC_S = 100e-6
+PERIOD_S = 0.2
+NO_LEAK = ["rf = 1e30"]  # R_F taken out, so the cycle meets its closed form exactly
+
+
+def base_lines():
+    return BASE.read_text().splitlines()
+
+
+def figures_of(lines):
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def with_values(lines, **values):
+    changed = []
+    for line in lines:
+        name = line.split("=")[0].strip()
+        value = values.get(name)
+        text = value if isinstance(value, str) else repr(value)
+        changed.append(f"{name} = {text}" if name in values else line)
+    return changed
+
+
+def no_comparator(lines):
+    return with_values(lines, comparator_offset=0.0, comparator_delay=0.0)
+
+
+def balance(figures, code=31):
+    """Closed form of one cycle with equal shares and no edges: residual (C), anodic width (s)."""
+    def at(name):
+        return figures[f"{name}_{code}"]
+    record = at("tap_n") * CATHODIC_S
+    trip_s = (record - at("cap") * figures["comparator_offset"]) / at("tap_p")
+    anodic_s = trip_s + figures["comparator_delay"]
+    return at("elec_p") * anodic_s - at("elec_n") * CATHODIC_S, anodic_s
+
+
+def run(bench, lines, *arguments):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    path = RUNS / f"{CURRENT}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    if not any(argument.startswith("+figures=") for argument in arguments):
+        arguments = (f"+figures={path}", *arguments)
+    result = subprocess.run(["vvp", "-n", str(bench), *arguments],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+# CASES
+# Each gives its bench, input and plusargs, and either the expected figures (value, tolerance)
+# or, for an input that must stop the run, the text its message must contain.
+def equal_shares():
+    lines = base_lines() + NO_LEAK
+    residual, anodic = balance(figures_of(lines))
+    return CYCLE, lines, [], {"residual_nc": (residual * 1e9, 1e-6),
+                              "anodic_us": (anodic * 1e6, 2e-4),
+                              "cathodic_nc": (9.229545455e-05 * 100e-6 * 1e9, 1e-5),
+                              "comparator_ended": (1, 0), "fault": (0, 0)}
+
+
+def offset_swapped():
+    # -3 mV moves the residual from -0.0268 nC to +0.0341 nC
+    lines = with_values(base_lines(), comparator_offset=-3e-3) + NO_LEAK
+    residual, anodic = balance(figures_of(lines))
+    return CYCLE, lines, [], {"residual_nc": (residual * 1e9, 1e-6),
+                              "anodic_us": (anodic * 1e6, 2e-4),
+                              "comparator_offset_mv": (-3.0, 1e-9)}
+
+
+def p_share_double():
+    # the anodic phase ends after 50 us and returns about half the charge
+    tap = 2 * 93e-6 / 132
+    lines = no_comparator(with_values(base_lines(), tap_p_31=tap, elec_p_31=93e-6 - tap)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (-4.650000, 1e-5), "anodic_us": (50.0, 2e-4),
+                              "tap_share_p": (2 / 132, 1e-7)}
+
+
+def n_share_double():
+    # 200 us of anodic current is cut by anodic_stop 150 us after anodic_set
+    lines = no_comparator(with_values(base_lines(), tap_n_31=2 * 93e-6 / 132,
+                                      elec_n_31=93e-6 * 130 / 132)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (4.685227, 1e-5), "anodic_us": (150.0, 2e-4),
+                              "comparator_ended": (0, 0), "fault": (1, 0)}
+
+
+def edge_cathodic():
+    # 20 pC less taken at the cathodic turn-on comes back as residual
+    lines = no_comparator(with_values(base_lines(), edge_elec_n_on_31=-20e-12)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (0.020, 1e-6), "cathodic_nc": (9.209545, 1e-5)}
+
+
+def edge_anodic_turn_on():
+    # 30 pC more at the anodic turn-on
+    lines = no_comparator(with_values(base_lines(), edge_elec_p_on_31=30e-12)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (0.030, 1e-6)}
+
+
+def edge_anodic_tap():
+    # 0.1 pC early in the P tap shortens the anodic phase by 0.142 us
+    lines = no_comparator(with_values(base_lines(), edge_tap_p_on_31=0.1e-12)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (-0.0131, 1e-6),
+                              "anodic_us": (100 - 0.1e-12 / 7.045454545e-07 * 1e6, 2e-4)}
+
+
+def edge_anodic_off():
+    # the turn-off edge after the latch adds its own charge
+    lines = no_comparator(with_values(base_lines(), edge_elec_p_off_31=-5e-12)) + NO_LEAK
+    return CYCLE, lines, [], {"residual_nc": (-0.005, 1e-6)}
+
+
+def injection():
+    # 0.2 pC more on the record at the release lengthens the anodic phase by 131 x 0.2 pC
+    lines = no_comparator(base_lines()) + NO_LEAK + ["injection_31 = 0.2e-12",
+                                                      "injection_1 = 0"]
+    return CYCLE, lines, [], {"residual_nc": (0.0262, 1e-6)}
+
+
+def code16_fit():
+    # half-way between codes 1 and 31: 48 uA, 40 pF, and a share of 1.5/132 for
+    # P shares of 1/132 at code 1 and 2/132 at code 31
+    tap = 2 * 93e-6 / 132
+    lines = with_values(base_lines(), tap_p_31=tap, elec_p_31=93e-6 - tap) + NO_LEAK
+    figures = figures_of(lines)
+    tap_p = (figures["tap_p_1"] + figures["tap_p_31"]) / 2
+    elec_p = (figures["elec_p_1"] + figures["elec_p_31"]) / 2
+    elec_n = (figures["elec_n_1"] + figures["elec_n_31"]) / 2
+    tap_n = 48e-6 / 132
+    trip_s = (tap_n * CATHODIC_S - 40e-12 * 3e-3) / tap_p
+    residual = elec_p * (trip_s + 40e-9) - elec_n * CATHODIC_S
+    return CYCLE, lines, ["+code=16"], {
+        "residual_nc": (residual * 1e9, 1e-6), "anodic_us": ((trip_s + 40e-9) * 1e6, 2e-4),
+        "tap_share_n": (1 / 132, 1e-8), "tap_share_p": (tap_p / 48e-6, 1e-7),
+        "booster_offset_n_mv": (0.2, 1e-9), "booster_offset_p_mv": (-0.1, 1e-9)}
+
+
+def train_closed_form():
+    # steady offset just after a cycle, q / C_H / (1 - exp(-T / (R_F C_H))), within 1 %
+    lines = base_lines()
+    residual, _ = balance(figures_of(lines))
+    steady = residual / 200e-9 / (1 - math.exp(-PERIOD_S / (100e6 * 200e-9)))
+    return TRAIN, lines, [], {"offset_5hz_mv": (steady * 1e3, abs(steady) * 1e3 * 0.01)}
+
+
+def train_other_electrode():
+    # C_H of 100 nF and R_F of 50 MOhm, so q / C_H doubles and R_F C_H is 5 s. The residual of
+    # a single cycle, leakage included, gives q.
+    lines = base_lines() + ["ch = 100e-9", "rf = 50e6"]
+    status, figures, output = run(CYCLE, lines)
+    if status != 0 or "residual_nc" not in figures:
+        raise RuntimeError("cycle failed: " + output)
+    steady = figures["residual_nc"] * 1e-9 / 100e-9 / (1 - math.exp(-PERIOD_S / (50e6 * 100e-9)))
+    return TRAIN, lines, [], {"offset_5hz_mv": (steady * 1e3, abs(steady) * 1e3 * 0.002)}
+
+
+def nominal_agrees(code=31):
+    return agreement("model_nominal_tt.txt", code)
+
+
+def sample_agrees(code=31):
+    return agreement("model_mismatch_tt_2v9_sample1.txt", code)
+
+
+def nominal_code1_agrees():
+    return nominal_agrees(1)
+
+
+def sample_code1_agrees():
+    return sample_agrees(1)
+
+
+def agreement(case, code):
+    # The model adds the leakage of R_F during the cycle, under 0.1 pC here
+    lines = (CASES_DIR / case).read_text().splitlines()
+    result = subprocess.run([sys.executable, str(ROOT / "benches/charge_balance.py")],
+                            input="\n".join(lines) + "\n", capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError("charge balance failed: " + result.stderr)
+    balance_figures = figures_of(result.stdout.splitlines())
+    if code == 31:
+        return CYCLE, lines, [], {"residual_nc": (balance_figures["residual_nc"], 1e-3),
+                                  "tap_share_n": (balance_figures["tap_share_n"], 1e-8),
+                                  "tap_share_p": (balance_figures["tap_share_p"], 1e-8),
+                                  "comparator_ended": (1, 0)}
+    return CYCLE, lines, ["+code=1"], {"anodic_us": (balance_figures["code1_anodic_us"], 1e-3),
+                                       "tap_share_n": (balance_figures["tap_share_n_code1"], 1e-8),
+                                       "tap_share_p": (balance_figures["tap_share_p_code1"], 1e-8)}
+
+
+def missing_figure():
+    return CYCLE, [line for line in base_lines() if not line.startswith("comparator_delay")], \
+        [], "missing comparator_delay"
+
+
+def missing_injection_pair():
+    return CYCLE, base_lines() + ["injection_31 = 1e-13"], [], "missing injection_1"
+
+
+def empty_value():
+    return CYCLE, with_values(base_lines(), tap_p_31=""), [], "missing tap_p_31"
+
+
+def garbled_value():
+    lines = [line.replace("7.045454545e-07", "7.04545x5e-07") for line in base_lines()]
+    return CYCLE, lines, [], "is not a number"
+
+
+def not_a_number():
+    return CYCLE, with_values(base_lines(), comparator_offset=float("nan")), [], \
+        "comparator_offset is not finite"
+
+
+def infinite_value():
+    return CYCLE, with_values(base_lines(), comparator_delay="1e999"), [], \
+        "comparator_delay is not finite"
+
+
+def repeated_figure():
+    return CYCLE, base_lines() + ["tap_n_1 = 2.3e-08"], [], "tap_n_1 is given twice"
+
+
+def path_off():
+    return CYCLE, with_values(base_lines(), tap_p_1=0.0), [], "tap_p_1 is not positive"
+
+
+def capacitance_negative():
+    return CYCLE, with_values(base_lines(), cap_31=-77.5e-12), [], "cap_31 is not positive"
+
+
+def electrode_zero():
+    return CYCLE, base_lines() + ["ch = 0"], [], "ch is not positive"
+
+
+def train_garbled():
+    lines = [line.replace("2.5e-12", "2.5e-1.2") for line in base_lines()]
+    return TRAIN, lines, [], "cap_1 is not a number"
+
+
+def no_figure_file():
+    return CYCLE, base_lines(), ["+figures=/nonexistent/figures.txt"], "cannot open"
+
+
+CASES = {case.__name__: case for case in (
+    equal_shares, offset_swapped, p_share_double, n_share_double, edge_cathodic,
+    edge_anodic_turn_on, edge_anodic_tap, edge_anodic_off, injection, code16_fit,
+    train_closed_form, train_other_electrode, nominal_agrees, sample_agrees,
+    nominal_code1_agrees, sample_code1_agrees, missing_figure, missing_injection_pair,
+    empty_value, garbled_value, not_a_number, infinite_value, repeated_figure, path_off,
+    capacitance_negative, electrode_zero, train_garbled, no_figure_file)}
+CURRENT = ""
+
+
+def main(name):
+    global CURRENT
+    CURRENT = name
+    for bench in (CYCLE, TRAIN):
+        if not bench.exists():
+            print(f"FAIL {name}: {bench.relative_to(ROOT)} is not built (make model)")
+            return 1
+    bench, lines, arguments, expected = CASES[name]()
+    status, figures, output = run(bench, lines, *arguments)
+    if isinstance(expected, str):
+        if status != 0 and expected in output and "residual_nc" not in figures \
+                and "offset_5hz_mv" not in figures:
+            print(f"PASS {name}: stops with '{expected}'")
+            return 0
+        print(f"FAIL {name}: status {status}, output {output.strip()!r}")
+        return 1
+    if status != 0:
+        print(f"FAIL {name}: exit status {status}: {output.strip()}")
+        return 1
+    wrong = [f"{key} = {figures.get(key)} (expected {value:.9g} +- {tolerance})"
+             for key, (value, tolerance) in expected.items()
+             if key not in figures or abs(figures[key] - value) > tolerance]
+    if wrong:
+        print(f"FAIL {name}: " + "; ".join(wrong))
+        return 1
+    print(f"PASS {name}: " + ", ".join(f"{key} = {figures[key]:.6g}" for key in expected))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
