@@ -40,6 +40,7 @@ module cycle_tb;
   // PHASE EDGES
   realtime anodic_on_at = -1.0, anodic_off_at = -1.0;
   bit      comparator_ended = 1'b0;
+  real     q_gap = 0.0;
 
   always @(posedge u_channel.source_on) if (anodic_on_at < 0.0) anodic_on_at = $realtime;
 
@@ -48,9 +49,17 @@ module cycle_tb;
     comparator_ended = u_channel.anodic_stop !== 1'b1 && u_channel.comparator_trip;
   end
 
+  // The cathodic charge includes the turn-off edge, 2 us after DAC_N is off
+  always @(negedge u_channel.sink_on) begin
+    #(2000.0);
+    u_channel.update();
+    q_gap = u_channel.q_elec;
+  end
+
   // CYCLE
-  int  level = 31;
-  real v_before, v_after, q_before, q_gap;
+  int      level = 31;
+  real     v_before, v_after, q_before;
+  realtime started_at;
 
   initial begin
     void'($value$plusargs("code=%d", level));
@@ -67,22 +76,14 @@ module cycle_tb;
     u_channel.update();
     v_before = u_channel.v_ch;
     q_before = u_channel.q_elec;
+    started_at = $realtime;
     start = 1'b1;
     #(2 * CLOCK) start = 1'b0;
 
-    // CATHODIC CHARGE
-    @(negedge u_channel.sink_on);
-    #(2000.0);
-    u_channel.update();
-    q_gap = u_channel.q_elec;
-
     // END OF THE ANODIC PHASE
-    fork
-      wait (anodic_off_at >= 0.0);
-      #(CYCLE_LIMIT);
-    join_any
+    while (anodic_off_at < 0.0 && $realtime - started_at < CYCLE_LIMIT) @(posedge clk);
     if (anodic_off_at < 0.0) $fatal(1, "cycle_tb: the cycle did not end");
-    #(SETTLE_AFTER);
+    #(anodic_off_at + SETTLE_AFTER - $realtime);
     u_channel.update();
     v_after = u_channel.v_ch;
 

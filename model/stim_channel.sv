@@ -101,7 +101,7 @@ module stim_channel #(
   real   figure_values[$];
 
   function automatic bit is_space(input byte character);
-    // Codes rather than escapes, which not every simulator reads in a string
+    // Icarus reads "\r" as a plain r, so every character is given by its code
     return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
   endfunction
 

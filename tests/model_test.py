@@ -71,8 +71,8 @@ def run(bench, lines, *arguments):
 
 
 # CASES
-# Each gives its bench, input and plusargs, and either the expected figures (value, tolerance)
-# or, for an input that must stop the run, the text its message must contain.
+# Each gives its bench, input and plusargs, and the expected figures (value, tolerance), a
+# check of the written trace, or, for a run that must stop, the text its message must contain.
 def equal_shares():
     lines = base_lines() + NO_LEAK
     residual, anodic = balance(figures_of(lines))
@@ -210,6 +210,46 @@ def agreement(case, code):
                                        "tap_share_p": (balance_figures["tap_share_p_code1"], 1e-8)}
 
 
+def latch_never_set():
+    # an offset above the whole record holds the reset-dominant latch clear at anodic_set
+    return CYCLE, with_values(base_lines(), comparator_offset=5.0), [], "the cycle did not end"
+
+
+def cycle_trace():
+    # DAC_N sinks 92.30 uA first, which takes C_H to -46.15 mV, and 100 us of 0.7045 uA on
+    # 77.5 pF raise OUT - SUM to 909.1 mV
+    path = RUNS / "cycle_trace.csv"
+    def check(figures):
+        rows = path.read_text().splitlines()
+        if rows[0] != "t_us,i_elec_ua,v_ch_mv,v_int_mv":
+            return f"header {rows[0]!r}"
+        values = [[float(field) for field in row.split(",")] for row in rows[1:]]
+        steps = {round(b[0] - a[0], 6) for a, b in zip(values, values[1:])}
+        first = next(row for row in values if row[1] != 0)
+        checks = [(first[1], -92.29545455, 1e-4),
+                  (max(row[1] for row in values), 92.29545455, 1e-4),
+                  (min(row[2] for row in values), -46.1477, 0.05),
+                  (max(row[3] for row in values), 909.0909, 0.5)]
+        wrong = [f"{found} (expected {value} +- {tolerance})"
+                 for found, value, tolerance in checks if abs(found - value) > tolerance]
+        if steps != {0.2} or len(values) < 1000:
+            wrong.append(f"{len(values)} rows at steps {sorted(steps)}")
+        return "; ".join(wrong) or None
+    return CYCLE, base_lines() + NO_LEAK, [f"+trace={path}"], check
+
+
+def train_trace():
+    path = RUNS / "train_trace.csv"
+    def check(figures):
+        rows = path.read_text().splitlines()
+        last = rows[-1].split(",")
+        if rows[0] != "cycle,offset_mv" or len(rows) - 1 != figures["cycles"] \
+                or abs(float(last[1]) - figures["offset_5hz_mv"]) > 1e-4:
+            return f"{len(rows) - 1} rows ending {rows[-1]!r}"
+        return None
+    return TRAIN, base_lines(), [f"+trace={path}"], check
+
+
 def missing_figure():
     return CYCLE, [line for line in base_lines() if not line.startswith("comparator_delay")], \
         [], "missing comparator_delay"
@@ -269,7 +309,8 @@ CASES = {case.__name__: case for case in (
     train_closed_form, train_other_electrode, nominal_agrees, sample_agrees,
     nominal_code1_agrees, sample_code1_agrees, missing_figure, missing_injection_pair,
     empty_value, garbled_value, not_a_number, infinite_value, repeated_figure, path_off,
-    capacitance_negative, electrode_zero, train_garbled, no_figure_file)}
+    capacitance_negative, electrode_zero, train_garbled, no_figure_file, latch_never_set,
+    cycle_trace, train_trace)}
 CURRENT = ""
 
 
@@ -292,6 +333,13 @@ def main(name):
     if status != 0:
         print(f"FAIL {name}: exit status {status}: {output.strip()}")
         return 1
+    if callable(expected):
+        wrong = expected(figures)
+        if wrong:
+            print(f"FAIL {name}: {wrong}")
+            return 1
+        print(f"PASS {name}")
+        return 0
     wrong = [f"{key} = {figures.get(key)} (expected {value:.9g} +- {tolerance})"
              for key, (value, tolerance) in expected.items()
              if key not in figures or abs(figures[key] - value) > tolerance]

@@ -89,6 +89,9 @@ tests=(
   "model_electrode_zero|python3 tests/model_test.py electrode_zero"
   "model_train_garbled|python3 tests/model_test.py train_garbled"
   "model_no_figure_file|python3 tests/model_test.py no_figure_file"
+  "model_latch_never_set|python3 tests/model_test.py latch_never_set"
+  "model_cycle_trace|python3 tests/model_test.py cycle_trace"
+  "model_train_trace|python3 tests/model_test.py train_trace"
   "model_watchdog|iverilog -g2012 -o build/tests/model_watchdog.vvp tests/model_watchdog_tb.sv model/stim_channel.sv rtl/sequencer.sv && vvp -n build/tests/model_watchdog.vvp +figures=tests/cases/model_equal_no_leak.txt"
 )
 
