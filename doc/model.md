@@ -1,0 +1,90 @@
+# Channel model
+
+The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs of the mismatch command (the paths deck and the comparator deck) at the corner in question, and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
+
+## Equations
+
+Each code-dependent figure is a straight line through its values at codes 1 and 31, so the model meets the block runs exactly at both codes.
+
+- The DAC current of each polarity is D(k), the sum of the tap and electrode currents of the block run.
+- The tap current is I_tap(k) = s D(k) + I_b. The share s and the fixed current I_b are fitted exactly through codes 1 and 31. I_b stands for the booster offset, which moves a fixed current between the main branch and the tap at every code. The electrode current is D(k) - I_tap(k).
+- The record is a charge q on the feedback capacitance C(k), so OUT - SUM = q / C(k). The N tap raises it and the P tap lowers it. While the integrator reset is closed, q is 0, and when it opens q starts from the injection charge.
+- The comparator trips when q falls to C V_os. The crossing is planned from the slope of q, and the latch clears comparator_delay later, which turns DAC_P off at once.
+- The edge charges enter as steps at each enable edge. A cathodic edge takes its electrode charge from the electrode and adds its tap charge to the record. An anodic edge gives its electrode charge to the electrode and takes its tap charge from the record. The step at the anodic turn-on (design review, R17) is in edge_elec_p_on and edge_tap_p_on.
+- Over an interval Δ with current i, v_ch goes to v_ch e^(-x) + i R_F (1 - e^(-x)), with x = Δ / (R_F C_H). v_elec = v_ch + R_S i.
+
+With equal shares and no edges the residual of a cycle reduces to the comparator terms of the charge balance, -(I_el / I_tap) C V_os + I_el,P t_d, plus the leakage through R_F during the cycle (about +0.05 pC at full scale).
+
+The latch is reset-dominant. anodic_set sets it, and the comparator, anodic_stop and the supply monitor (por_n low) clear it. por_n low also turns both DACs off and closes the integrator reset. The clock watchdog turns both DACs off 8.09 us after the last heartbeat edge and leaves the latch set, so the anodic phase resumes with the next heartbeat edge. Its flag (clock_stopped) is set by the stop and held clear while the integrator reset is closed. The 8.09 us is the later of the two trip times in the watchdog's own block test at tt (8.08 us with the heartbeat stopped low, 8.09 us stopped high) and is the only value in the model not read from the figure file.
+
+## Figure file
+
+The file is given by +figures=PATH. Lines of the form `name = value` are figures and all other lines are ignored, so the two block-run logs can simply be concatenated. CODE is 31 or 1.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| tap_n_CODE, tap_p_CODE | settled tap current | A |
+| elec_n_CODE, elec_p_CODE | settled electrode current | A |
+| offset_n_CODE, offset_p_CODE | booster offset, printed only | V |
+| cap_CODE | feedback capacitance at the code | F |
+| edge_tap_n_on_CODE and the like | charge beyond the settled current at each enable edge | C |
+| comparator_offset | OUT - SUM at the trip, positive when it trips early | V |
+| comparator_delay | from the crossing to the latch output falling | s |
+| injection_CODE (optional, both or neither) | charge left on the feedback capacitance when the reset opens, positive in the direction of the cathodic record | C |
+| rs, ch, rf (optional) | electrode, 8 kOhm, 200 nF and 100 MOhm when absent | Ohm, F |
+
+A missing, repeated, non-numeric or non-finite figure stops the run with a message and exit status 1, and so does a current, capacitance or electrode value that is not positive, or a negative delay.
+
+## Interface
+
+| Port | Direction | Notes |
+|---|---|---|
+| clk, rst_n, start | in | as on the channel |
+| por_n | in | the supply monitor's release, low holds the safe state |
+| code[4:0] | in | latched at START by the sequencer |
+| fault, busy | out | from the sequencer |
+
+| State | Unit | Meaning |
+|---|---|---|
+| latch_q, clock_stopped | | latch output and watchdog flag |
+| i_elec | A | electrode current, positive out of the channel |
+| v_ch | V | across C_H, electrode side less VREF |
+| v_elec | V | ELEC less VREF |
+| v_int | V | OUT less SUM |
+| q_elec | C | charge delivered so far |
+
+The state is brought up to date at every event and every REFRESH_NS (100 ns by default, 0 for events only). A bench that reads it at another moment calls update() first. skip_idle(seconds) steps C_H through an idle time in closed form without advancing simulation time, so the sequencer's clock and the watchdog see nothing of it. It stops the run if a DAC is on.
+
+## Testbenches
+
+`make model` builds build/model/cycle_tb.vvp and build/model/train_tb.vvp.
+
+The cycle testbench applies por_n and RST_N, then START at +code=N (31 when absent), and runs one cycle to 20 us after the latch clears. It prints residual_nc (C_H times the change of v_ch from START to that moment), anodic_us (from DAC_P on to the latch clearing), cathodic_nc (up to 2 us after DAC_N is off), comparator_ended (1 when the latch cleared with anodic_stop low), fault, and the parameters at the code (tap_share_n, tap_share_p, booster_offset_n_mv, booster_offset_p_mv, comparator_offset_mv, comparator_delay_ns). +trace=PATH writes t_us, i_elec_ua, v_ch_mv and v_int_mv every 0.2 us. The exit status is 1 when the cycle does not end within 400 us of START.
+
+The train testbench runs full-scale cycles at 5 Hz, stepping each idle time with skip_idle, until the offset just after a cycle changes by less than 10 nV from one cycle to the next (about 1 uV from its steady value). It prints offset_5hz_mv and cycles, and stops with status 1 after 3,000 cycles. +trace=PATH writes the offset after each cycle.
+
+## Results
+
+All figures below come from the model at commit ad235c6 on figure files copied from the block-run logs, beside benches/charge_balance.py on the same files. The nominal file is from the paths and comparator decks at tt, 3.3 V, 27 C without mismatch, and the sample file is from sample 1 of the 300-sample mismatch run at tt, 2.9 V.
+
+| Figure | Nominal tt, model | Nominal tt, charge balance | Sample 1, model | Sample 1, charge balance |
+|---|---|---|---|---|
+| residual_nc at code 31 | -0.00792 | -0.00798 | -0.04407 | -0.04412 |
+| anodic width at code 31 | 98.597 us | 98.597 us | 97.073 us | 97.073 us |
+| anodic width at code 1 | 99.090 us | 99.090 us | 94.786 us | 94.786 us |
+| residual_nc at code 1 | -0.00459 | -0.00459 | -0.01402 | -0.01402 |
+| offset_5hz_mv | -3.98 (830 cycles) | | -22.15 (1,002 cycles) | |
+
+The model and the charge balance differ by the leakage through R_F during the cycle, +0.05 pC at code 31. One cycle run takes 0.06 to 0.11 CPU seconds and one train run 1.4 to 2.0 CPU seconds.
+
+## Own tests
+
+tests/model_test.py runs the testbenches on the equal-share case (tests/cases/model_equal.txt) and its variants, and compares each figure with its closed form. Most cases set R_F to 1e30 ohm, so the leakage drops out and the residual meets the closed form to 1 fC.
+
+- Equal shares, the comparator offset of either sign, a P share twice too high (-4.65 nC), an N share twice too high (ended by anodic_stop at 150 us, comparator_ended 0, FAULT), each kind of edge charge, the injection charge, and code 16 between the fitted codes.
+- The train's steady offset against q / C_H / (1 - exp(-T / (R_F C_H))) within 1 % for the closed-form q, and within 0.2 % for the cycle's own residual with another electrode (100 nF, 50 MOhm).
+- Agreement with the charge balance on the nominal and the sample file at codes 31 and 1.
+- A missing, empty, repeated, garbled, NaN or infinite figure, a half-given injection pair, non-positive currents, capacitances and electrode values, a missing file, and a latch held clear by the comparator, each of which must stop the run with its message.
+- Both traces.
+
+tests/model_watchdog_tb.sv stops the clock for 20 us in the anodic phase and checks that DAC_P turns off 8.09 us after the last heartbeat edge, comes back with the next one, that the cycle still balances and ends with FAULT, and that a stop in idle is not flagged.
