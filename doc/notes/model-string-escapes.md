@@ -2,7 +2,7 @@
 
 ## What we saw
 
-The train test with another electrode (ch = 100 nF, rf = 50 MOhm) gave the offset of the default electrode's R_F. The model had read the line `rf = 50e6` as a figure named f, which it does not use, so R_F stayed at 100 MOhm without any message.
+The train test with another electrode (ch = 100 nF, rf = 50 MOhm) gave -13.47 mV against the expected -6.83 mV, and the closed-form tests with rf = 1e30 still showed the leakage of a 100 MOhm R_F (+0.05 pC). The model had read the line `rf = 50e6` as a figure named f, which it does not use, so R_F stayed at its default without any message.
 
 ## Cause
 
