@@ -21,7 +21,7 @@ module cycle_tb;
   // TRACE
   int      trace = 0;
   string   trace_path;
-  realtime trace_step = 200.0;
+  localparam realtime TRACE_STEP = 200.0;
 
   initial begin
     if ($value$plusargs("trace=%s", trace_path)) begin
@@ -31,7 +31,7 @@ module cycle_tb;
     end
   end
 
-  always #(trace_step) if (trace != 0) begin
+  always #(TRACE_STEP) if (trace != 0) begin
     u_channel.update();
     $fdisplay(trace, "%g,%g,%g,%g", $realtime / 1000.0, u_channel.i_elec * 1e6,
               u_channel.v_ch * 1e3, u_channel.v_int * 1e3);
