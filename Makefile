@@ -16,6 +16,14 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tests/sequencer_tb.sv rtl/sequencer.sv
 
+# The sequencer's bench and reset test, and the stock flow on the sequencer
+.PHONY: sequencer flow
+sequencer: rtl
+	signoff sim signoff/stim.toml sequencer --corner tt --out build/sequencer
+
+flow:
+	signoff sim signoff/stim.toml flow --corner tt --out build/flow
+
 # The whole channel at tt, full scale
 channel: rtl
 	signoff sim signoff/stim.toml channel --corner tt

@@ -11,6 +11,18 @@ jobs=${TEST_JOBS:-6}
 # name and command; each command prints a PASS or FAIL line and exits non-zero on failure
 tests=(
   "sequencer_tb|vvp -n build/rtl/sequencer_tb.vvp"
+  "reset_count|bash tests/reset_count_test.sh"
+  "summary_two_failures|bash tests/summary_test.sh summary_two_failures.log failures 2"
+  "summary_missing|bash tests/summary_test.sh --expect-fail summary_missing.log failures"
+  "summary_garbled|bash tests/summary_test.sh --expect-fail summary_garbled.log failures"
+  "summary_twice|bash tests/summary_test.sh --expect-fail summary_twice.log failures"
+  "flow_setup_slow_hold_fast|bash tests/flow_reports_test.sh flow_setup_slow_hold_fast 698.3119 0.2839 0"
+  "flow_setup_fast_hold_slow|bash tests/flow_reports_test.sh flow_setup_fast_hold_slow 698.3119 0.2839 0"
+  "flow_violations|bash tests/flow_reports_test.sh flow_violations 412.5000 -0.0420 6"
+  "flow_missing_corner|bash tests/flow_reports_test.sh --expect-fail flow_missing_corner"
+  "flow_garbled_slack|bash tests/flow_reports_test.sh --expect-fail flow_garbled_slack"
+  "flow_no_metrics|bash tests/flow_reports_test.sh --expect-fail flow_no_metrics"
+  "flow_drc_disagrees|bash tests/flow_reports_test.sh --expect-fail flow_drc_disagrees"
   "sequencer_cosim|bash tests/ngspice.sh tests/sequencer_cosim.sp"
   "channel_measure|bash tests/ngspice.sh tests/channel_measure_test.sp"
   "channel_measure_order|bash tests/ngspice.sh tests/channel_measure_order.sp"

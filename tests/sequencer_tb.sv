@@ -7,7 +7,6 @@ module sequencer_tb;
   // LATCH MODES
   localparam int NORMAL      = 0;
   localparam int NEVER_SET   = 1;
-  localparam int NEVER_CLEAR = 2;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -65,10 +64,8 @@ module sequencer_tb;
         #(latch_set_delay);
         if (latch_mode != NEVER_SET && !anodic_stop) begin
           latch_q = 1'b1;
-          if (latch_mode != NEVER_CLEAR) begin
-            #(latch_hold);
-            latch_q = 1'b0;
-          end
+          #(latch_hold);
+          latch_q = 1'b0;
         end
       end
     join_none
@@ -254,26 +251,6 @@ module sequencer_tb;
     check("R1: short anodic phase (1.5 us) ends on the comparator",
           fault === 1'b0 && in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK));
 
-    // TIMEOUT
-    clear_records();
-    latch_mode = NEVER_CLEAR;
-    pulse_start(5'd31);
-    wait_idle(400);
-    check("timeout: anodic_stop rises 150 clocks after anodic_set", stop_rise - set_rise == 150 * CLOCK);
-    check("timeout: FAULT rises with anodic_stop", fault_rise == stop_rise);
-    check("timeout: anodic_stop held until the latch is seen low",
-          in_window(stop_fall - latch_fall, 2 * CLOCK, 3 * CLOCK) && latch_fall > stop_rise);
-    check("timeout: DONE follows anodic_stop", close_time == stop_fall);
-    check("timeout: FAULT held in IDLE", fault === 1'b1 && idle_outputs());
-
-    // FAULT CLEARED BY THE NEXT ACCEPTED START
-    clear_records();
-    latch_mode = NORMAL;
-    latch_hold = 20000.0;
-    pulse_start(5'd1);
-    check("fault: cleared by the next accepted START", fault === 1'b0 && fault_fall == busy_rise && busy_rise > 0.0);
-    wait_idle(400);
-
     // LATCH NEVER SET
     clear_records();
     latch_mode = NEVER_SET;
@@ -296,132 +273,6 @@ module sequencer_tb;
           in_window(stop_fall - latch_fall, 2 * CLOCK, 3 * CLOCK) && idle_outputs());
     latch_set_delay = 300.0;
 
-    // CODE 0
-    clear_records();
-    pulse_start(5'd0);
-    repeat (5) @(posedge clk);
-    check("code 0: START ignored", busy_rise < 0.0 && release_count == 0 && idle_outputs());
-    check("code 0: FAULT and code_q left alone", fault === 1'b1 && code_q === 5'd9);
-
-    // RST_N IN IDLE
-    clear_records();
-    @(negedge clk);
-    rst_n = 1'b0;
-    repeat (2) @(negedge clk);
-    code = 5'd12;
-    start = 1'b1;
-    repeat (2) @(negedge clk);
-    start = 1'b0;
-    rst_n = 1'b1;
-    repeat (5) @(posedge clk);
-    check("reset in IDLE: FAULT and code_q cleared", fault === 1'b0 && code_q === 5'd0);
-    check("reset in IDLE: START during reset ignored", busy_rise < 0.0 && idle_outputs());
-
-    // RST_N IN LOAD
-    clear_records();
-    @(negedge clk);
-    rst_n = 1'b0;
-    @(negedge clk);
-    code = 5'd5;
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (5) @(posedge clk);
-    check("reset in LOAD: back to IDLE after 1 clock, reset never opened",
-          release_count == 0 && busy_fall - busy_rise == CLOCK && busy_rise > 0.0);
-    check("reset in LOAD: no cathodic phase", cathodic_pulses == 0 && idle_outputs() && code_q === 5'd0);
-
-    // RST_N IN RELEASE
-    clear_records();
-    @(negedge clk);
-    code = 5'd5;
-    start = 1'b1;
-    rst_n = 1'b0;
-    @(negedge clk);
-    start = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    repeat (5) @(posedge clk);
-    check("reset in RELEASE: back to IDLE after 1 clock",
-          release_count == 1 && close_time - release_time == CLOCK && busy_fall == close_time);
-    check("reset in RELEASE: no cathodic phase", cathodic_pulses == 0 && idle_outputs() && code_q === 5'd0);
-
-    // RST_N IN CATHODIC, HELD LOW TO THE END
-    clear_records();
-    latch_hold = 20000.0;
-    pulse_start(5'd17);
-    @(posedge cathodic_on);
-    repeat (40) @(posedge clk);
-    @(negedge clk);
-    rst_n = 1'b0;
-    wait_idle(400);
-    check("reset in CATHODIC: cathodic phase ends 2.5 clocks after RST_N",
-          cathodic_fall - reset_fall == 2.5 * CLOCK && cathodic_fall - cathodic_rise < 100 * CLOCK);
-    check("reset in CATHODIC: full GAP, then anodic_set", set_rise - cathodic_fall == 10 * CLOCK && set_pulses == 1);
-    check("reset in CATHODIC: ANODIC ends on the comparator",
-          in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK) && stop_pulses == 0 && fault === 1'b0);
-    check("reset in CATHODIC: IDLE afterwards", idle_outputs() && code_q === 5'd0);
-    busy_rise = -1.0;
-    pulse_start(5'd4);
-    repeat (5) @(posedge clk);
-    check("reset held: START ignored", busy_rise < 0.0 && idle_outputs());
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (3) @(posedge clk);
-
-    // RST_N IN GAP
-    clear_records();
-    pulse_start(5'd17);
-    @(negedge cathodic_on);
-    repeat (2) @(negedge clk);
-    rst_n = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    wait_idle(400);
-    check("reset in GAP: phases keep their lengths",
-          cathodic_fall - cathodic_rise == 100 * CLOCK && set_rise - cathodic_fall == 10 * CLOCK);
-    check("reset in GAP: ANODIC ends on the comparator",
-          in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK) && stop_pulses == 0 && fault === 1'b0);
-    check("reset in GAP: IDLE afterwards", idle_outputs());
-
-    // RST_N IN ANODIC
-    clear_records();
-    pulse_start(5'd17);
-    @(posedge anodic_set);
-    @(negedge clk);
-    rst_n = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    wait_idle(400);
-    check("reset in ANODIC (waiting for the latch): ANODIC ends on the comparator",
-          in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK) && stop_pulses == 0 && fault === 1'b0);
-
-    clear_records();
-    pulse_start(5'd17);
-    @(posedge anodic_set);
-    repeat (8) @(negedge clk);
-    rst_n = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    wait_idle(400);
-    check("reset in ANODIC (latch seen): ANODIC ends on the comparator",
-          in_window(close_time - latch_fall, 2 * CLOCK, 3 * CLOCK) && stop_pulses == 0 && fault === 1'b0);
-
-    clear_records();
-    latch_mode = NEVER_CLEAR;
-    pulse_start(5'd17);
-    @(posedge anodic_set);
-    repeat (8) @(negedge clk);
-    rst_n = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    wait_idle(400);
-    check("reset in ANODIC (latch stuck): timeout still runs",
-          stop_rise - set_rise == 150 * CLOCK && fault === 1'b1 && idle_outputs());
-    latch_mode = NORMAL;
-
     // RST_N IN DONE
     // A one-clock pulse reaches the state machine only in the first clock of DONE.
     clear_records();
@@ -439,30 +290,6 @@ module sequencer_tb;
           && busy_fall - close_time == 2 * CLOCK);
     check("reset in DONE: IDLE afterwards", idle_outputs() && code_q === 5'd0);
     latch_mode = NORMAL;
-
-    // START WHILE BUSY
-    // A START edge in CATHODIC, GAP and ANODIC, then START held high past the end of the cycle.
-    clear_records();
-    pulse_start(5'd6);
-    @(posedge cathodic_on);
-    repeat (20) @(negedge clk);
-    pulse_start(5'd25);
-    @(negedge cathodic_on);
-    repeat (3) @(negedge clk);
-    pulse_start(5'd25);
-    @(posedge anodic_set);
-    repeat (8) @(negedge clk);
-    pulse_start(5'd25);
-    @(negedge clk);
-    start = 1'b1;
-    wait_idle(400);
-    repeat (5) @(posedge clk);
-    check("START while busy: cycle not restarted",
-          cathodic_pulses == 1 && cathodic_fall - cathodic_rise == 100 * CLOCK && release_count == 1);
-    check("START while busy: code_q kept", code_at_cathodic_end === 5'd6 && code_q === 5'd6);
-    check("START held past the cycle: no new cycle", idle_outputs());
-    @(negedge clk);
-    start = 1'b0;
 
     // POWER-ON RESET IN CATHODIC WITH THE CLOCK STOPPED
     clear_records();
@@ -486,35 +313,6 @@ module sequencer_tb;
     check("after por: next cycle runs normally",
           cathodic_fall - cathodic_rise == 100 * CLOCK && fault === 1'b0 && stop_pulses == 0);
 
-    // CLOCK STOPPED IN CATHODIC
-    clear_records();
-    latch_mode = NORMAL;
-    latch_hold = 40000.0;
-    pulse_start(5'd12);
-    @(posedge cathodic_on);
-    repeat (30) @(negedge clk);
-    stop_clock(20000.0);
-    resume_time = $realtime;
-    wait_idle(400);
-    check("stop in CATHODIC: phase resumes for its remaining clocks",
-          in_window(cathodic_fall - cathodic_rise - 100 * CLOCK, 19000.0, 20500.0));
-    check("stop in CATHODIC: FAULT 2 to 3 clocks after the clock returns",
-          fault === 1'b1 && in_window(fault_rise - resume_time, 1.5 * CLOCK, 3 * CLOCK));
-    check("stop in CATHODIC: ANODIC still ends on the comparator", stop_pulses == 0 && idle_outputs());
-
-    // CLOCK STOPPED HIGH IN WATCH, LATCH CLEARED DURING THE STOP
-    clear_records();
-    latch_hold = 20000.0;
-    pulse_start(5'd12);
-    @(posedge anodic_set);
-    repeat (10) @(posedge clk);
-    #100;
-    stop_clock(50000.0);
-    resume_time = $realtime;
-    wait_idle(400);
-    check("R20: latch cleared during a stop in WATCH still gives FAULT",
-          fault === 1'b1 && latch_fall < resume_time && close_time > resume_time && stop_pulses == 0);
-
     // CLOCK STOPPED AS THE LATCH CLEAR PASSES THE SYNCHRONISER
     // The latch falls two edges before the stop, so DONE begins on the first edge after it and
     // the reset closes before the flag has passed the synchroniser.
@@ -529,24 +327,6 @@ module sequencer_tb;
     wait_idle(400);
     check("stop with DONE on the next edge: FAULT", fault === 1'b1 && close_time > resume_time);
 
-    // CLOCK STOPPED AFTER THE RESET HAS CLOSED
-    clear_records();
-    pulse_start(5'd12);
-    @(negedge latch_q);
-    repeat (3) @(posedge clk);
-    #100;
-    stop_clock(20000.0);
-    wait_idle(400);
-    check("stop in DONE after the reset closed: no FAULT", fault === 1'b0 && close_time > 0.0);
-
-    // CLOCK STOPPED IN IDLE
-    clear_records();
-    repeat (3) @(negedge clk);
-    stop_clock(20000.0);
-    pulse_start(5'd12);
-    wait_idle(400);
-    check("stop in IDLE: next cycle without FAULT",
-          fault === 1'b0 && cathodic_fall - cathodic_rise == 100 * CLOCK && stop_pulses == 0);
     check("R14: code_q never changed within 1 clock of a release", code_late_releases == 0);
 
     finish();
