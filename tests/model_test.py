@@ -192,14 +192,24 @@ def sample_code1_agrees():
     return sample_agrees(1)
 
 
+# CLOSED-FORM FIGURES OF THE BLOCK-RUN FILES
+# The charge balance of the mismatch command's earlier function on the same files, before
+# the model took it over. The model adds the leakage of R_F during the cycle, under 0.1 pC.
+BALANCE = {
+    "model_nominal_tt.txt": {
+        "residual_nc": -0.00797546, "code1_anodic_us": 99.0899,
+        "tap_share_n": 0.00757569, "tap_share_p": 0.00757561,
+        "tap_share_n_code1": 0.00757416, "tap_share_p_code1": 0.00757099},
+    "model_mismatch_tt_2v9_sample1.txt": {
+        "residual_nc": -0.044124, "code1_anodic_us": 94.7864,
+        "tap_share_n": 0.0075369, "tap_share_p": 0.00756574,
+        "tap_share_n_code1": 0.00708489, "tap_share_p_code1": 0.00737758},
+}
+
+
 def agreement(case, code):
-    # The model adds the leakage of R_F during the cycle, under 0.1 pC here
     lines = (CASES_DIR / case).read_text().splitlines()
-    result = subprocess.run([sys.executable, str(ROOT / "benches/charge_balance.py")],
-                            input="\n".join(lines) + "\n", capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError("charge balance failed: " + result.stderr)
-    balance_figures = figures_of(result.stdout.splitlines())
+    balance_figures = BALANCE[case]
     if code == 31:
         return CYCLE, lines, [], {"residual_nc": (balance_figures["residual_nc"], 1e-3),
                                   "tap_share_n": (balance_figures["tap_share_n"], 1e-8),

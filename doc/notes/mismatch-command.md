@@ -1,6 +1,6 @@
 # Mismatch command
 
-The mismatch bench (`bash benches/mismatch.sh`) gives the untrimmed residual of one full-scale cycle for one mismatch sample. It does not simulate a whole cycle. It runs two short block decks with the sample's seed and combines their figures in a charge-balance function (benches/charge_balance.py), which the real-number model will take over.
+The mismatch bench (`bash benches/mismatch.sh`) gives the untrimmed residual of one full-scale cycle for one mismatch sample. It does not simulate a whole cycle. It runs two short block decks with the sample's seed and gives their figures to the channel model (model/stim_channel.sv), which runs one cycle at code 31 for the residual and one at code 1 for the anodic width.
 
 ## Block runs
 
@@ -36,9 +36,9 @@ The anodic tap returns the record until OUT - SUM reaches the comparator offset 
 
 The residual is Q_a - Q_c, with the sign of the channel bench (C_H times the change of its voltage over the cycle), so it is positive when the anodic phase returns more than the cathodic phase took. C is the array capacitance at the code, and every current is positive as it flows in the cycle.
 
-The function prints residual_nc at code 31 and code1_anodic_us, the anodic width T_a at code 1. With equal shares and no edges the residual reduces to the comparator terms, -(I_el/I_tap) C V_os + I_el,P t_d. The edge terms of the DAC_P turn-off after the latch are in E_el,P,off, taken from the enable's fall in the paths deck. The integrator's reset injection is not in the function. The channel bench carries it.
+The command prints residual_nc at code 31 and code1_anodic_us, the anodic width T_a at code 1. With equal shares and no edges the residual reduces to the comparator terms, -(I_el/I_tap) C V_os + I_el,P t_d. The edge terms of the DAC_P turn-off after the latch are in E_el,P,off, taken from the enable's fall in the paths deck. The integrator's reset injection has no block run yet, so the model takes it as zero here. The channel bench's transistor run carries it, and the model agreement row shows what it leaves out.
 
 ## Own tests
 
-- tests/charge_balance_test.py: equal shares give the comparator terms alone, a P share twice too high gives about -Q/2 at full scale, a swapped offset sign moves the residual the other way, an N share twice too high runs into the timeout, each edge term moves the residual by its known charge, and a missing, empty, garbled, repeated or non-finite input fails.
+- tests/model_test.py: equal shares give the comparator terms alone, a P share twice too high gives about -Q/2 at full scale, a swapped offset sign moves the residual the other way, an N share twice too high runs into the timeout, each edge term moves the residual by its known charge, and a missing, empty, garbled, repeated or non-finite input fails.
 - tests/mismatch_measure.sh on stand-ins: the paths measurement on known currents, edge charges and capacitors, and on an unsettled split and a displaced SUM, which must fail. The comparator measurement on offsets of +2 mV and -2 mV with a 40 ns delay, and on a comparator that never trips or falls back inside the sweep, which must fail.
