@@ -95,3 +95,78 @@ reset-in-gap: rtl
 .PHONY: mismatch-code1
 mismatch-code1:
 	signoff sim signoff/stim.toml mismatch --corner tt --samples 300 -j 2 --out build/mismatch-code1
+
+# DATASHEET
+# Plots of doc/datasheet.md, outside CI. The machine's Python has no matplotlib,
+# so it is installed into a virtual environment under build/.
+DATASHEET_VENV := build/datasheet/venv
+DATASHEET_PYTHON := $(DATASHEET_VENV)/bin/python
+DATASHEET_PLOTS := doc/datasheet_cycle.png doc/datasheet_residual.png \
+  doc/datasheet_compliance.png doc/datasheet_offset.png
+DATASHEET_GENERATOR := doc/datasheet/plots.py doc/datasheet/readers.py
+DATASHEET_CASES := $(shell sed -n 's/^def \([a-z_]*\)():$$/\1/p' tests/datasheet_plots_test.py | grep -vx 'main\|plots')
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits benches rtl model || echo ' with uncommitted changes')
+MODEL_CYCLE_VVP ?= build/model/cycle_tb.vvp
+MODEL_TRAIN_VVP ?= build/model/train_tb.vvp
+DATASHEET_CODES := 1 2 4 8 16
+DATASHEET_CODE_LOGS := $(foreach code,$(DATASHEET_CODES),build/tests/code_$(code)/run.log)
+DATASHEET_CHANNEL_LOG := build/datasheet/channel-tt/spec/channel/tt/run.log
+
+.PHONY: datasheet datasheet-test
+
+datasheet: datasheet-test $(DATASHEET_PLOTS)
+
+$(DATASHEET_PYTHON):
+	python3 -m venv $(DATASHEET_VENV)
+	$(DATASHEET_VENV)/bin/pip install --quiet matplotlib
+
+datasheet-test: $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) tests/datasheet_plots_test.py $(DATASHEET_CASES)
+
+# Model traces at tt
+build/datasheet/cycle_tt.csv: model
+	@mkdir -p build/datasheet
+	vvp -n $(MODEL_CYCLE_VVP) +trace=$@ > build/datasheet/cycle_tt.log
+
+build/datasheet/train_tt.csv: model
+	@mkdir -p build/datasheet
+	vvp -n $(MODEL_TRAIN_VVP) +trace=$@ > build/datasheet/train_tt.log
+
+doc/datasheet_cycle.png: build/datasheet/cycle_tt.csv $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet/plots.py cycle --trace $< --out $@ \
+	  --run "make datasheet at $(DATASHEET_COMMIT)"
+
+doc/datasheet_offset.png: build/datasheet/train_tt.csv $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet/plots.py offset --trace $< --out $@ \
+	  --run "make datasheet at $(DATASHEET_COMMIT)"
+
+# Residual against code
+# Codes 1 to 16 come from the last own-test and make codes logs, code 31 from a
+# channel run of its own. Each one that is missing is run here, at 16 to 24 CPU
+# minutes a run.
+build/tests/code_%/run.log: | rtl
+	bash tests/ngspice.sh tests/code_$*.sp
+
+$(DATASHEET_CHANNEL_LOG): | rtl layout
+	signoff sim signoff/stim.toml channel --corner tt --out build/datasheet/channel-tt
+
+doc/datasheet_residual.png: model-codes $(DATASHEET_CODE_LOGS) $(DATASHEET_CHANNEL_LOG) $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet/plots.py residual --model build/model-codes \
+	  --schematic $(foreach code,$(DATASHEET_CODES),$(code)=build/tests/code_$(code)/run.log) \
+	  --extracted 31=$(DATASHEET_CHANNEL_LOG) --out $@ \
+	  --run "model: make model-codes; transistors: code runs and channel bench, make datasheet at $(DATASHEET_COMMIT)"
+
+# Output current against electrode voltage, about 4.5 CPU minutes a corner
+build/datasheet/sweep-%.dat: benches/datasheet_sweep.sp benches/datasheet.toml $(wildcard circuits/*.spice) \
+    build/layout/splitter_n.gds build/layout/splitter_p.gds
+	@mkdir -p build/datasheet
+	signoff sim benches/datasheet.toml sweep --corner $* --out build/datasheet/sweep-$* \
+	  > build/datasheet/sweep-$*.log 2>&1 || { cat build/datasheet/sweep-$*.log; exit 1; }
+	cp build/datasheet/sweep-$*/spec/sweep/$*/sweep.dat $@
+
+doc/datasheet_compliance.png: build/datasheet/sweep-tt.dat build/datasheet/sweep-ss_cold.dat $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet/plots.py compliance \
+	  --sweep tt=build/datasheet/sweep-tt.dat ss_cold=build/datasheet/sweep-ss_cold.dat --out $@ \
+	  --run "extracted splitter cores, other blocks schematic, make datasheet at $(DATASHEET_COMMIT)" \
+	  > build/datasheet/compliance.txt
+	cat build/datasheet/compliance.txt

@@ -51,6 +51,7 @@ tests=(
   "mismatch_comparator_measure_minus|bash tests/mismatch_measure.sh tests/mismatch_comparator_measure_minus.sp tests/cases/mismatch_comparator_expected_minus.txt"
   "mismatch_comparator_measure_never|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_comparator_measure_never.sp"
   "mismatch_comparator_measure_falls_back|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_comparator_measure_falls_back.sp"
+  "datasheet_readers|python3 tests/datasheet_plots_test.py cycle_known cycle_missing_file cycle_missing_column cycle_garbled cycle_short_row cycle_time_backwards train_known train_repeated_cycle model_codes_known model_codes_garbled model_codes_repeated model_codes_none transistor_known transistor_missing_figure transistor_garbled_figure transistor_bad_code sweep_known sweep_short_line sweep_time_mismatch sweep_never_leaves"
   "powerup_vdd_first|bash tests/ngspice.sh tests/powerup_vdd_first.sp"
   "powerup_vddd_first|bash tests/ngspice.sh tests/powerup_vddd_first.sp"
   "code_1|bash tests/ngspice.sh tests/code_1.sp"
