@@ -154,7 +154,7 @@ doc/datasheet_residual.png: model-codes $(DATASHEET_CODE_LOGS) $(DATASHEET_CHANN
 	$(DATASHEET_PYTHON) doc/datasheet/plots.py residual --model build/model-codes \
 	  --schematic $(foreach code,$(DATASHEET_CODES),$(code)=build/tests/code_$(code)/run.log) \
 	  --extracted 31=$(DATASHEET_CHANNEL_LOG) --out $@ \
-	  --run "model: make model-codes; transistors: code runs and channel bench, make datasheet at $(DATASHEET_COMMIT)"
+	  --run "make model-codes, code runs and channel bench, make datasheet at $(DATASHEET_COMMIT)"
 
 # Output current against electrode voltage, about 4.5 CPU minutes a corner
 build/datasheet/sweep-%.dat: benches/datasheet_sweep.sp benches/datasheet.toml $(wildcard circuits/*.spice) \

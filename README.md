@@ -80,6 +80,9 @@ doc/notes/code1-timeout-rate.md and doc/notes/code-runs.md.
 
 The model rows (model agreement, the 5 Hz offset) and the logic rows (the
 sequencer's sign-off bench, reset, slacks and routing) are not measured yet.
+The datasheet (doc/datasheet.md) carries every row with its source and run,
+together with the pins, operating conditions, cycle timing, trim procedure and
+plots.
 
 The compliance figures are below the simulator's relative tolerance
 (1e-4), so they say only that the current moves by less than about 0.01 %
@@ -113,7 +116,8 @@ supply monitor ignores a reset given during its power-on delay.
 
 The project needs the `signoff` command of the chip machine image, together
 with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13 and the
-IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS`
+IHP SG13G2 kit under `PDK_ROOT`. `make datasheet` installs matplotlib from PyPI
+into a virtual environment under build/, because the machine's Python has none. Only a run whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that every miss is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
@@ -132,6 +136,7 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
 | `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
 | `make reset-in-gap` | the whole channel with RST_N applied in the interphase gap |
+| `make datasheet` | the generator's tests and the plots of doc/datasheet.md (needs `make model` and `make model-codes`) |
 
 `.ci/run` installs what the project uses and calls `make test`. The last
 line of `make test` counts the own tests as `N passed, N failed`.
