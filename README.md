@@ -108,6 +108,7 @@ Single runs at one corner, measured in the same days on a shared machine:
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
 | `make reset-in-gap` (outside CI) | tt | about 16 min (wall, quiet machine) | schematic, splitter bus wiring |
 | `make codes` (outside CI), one code | tt | 18.3 to 20.5 min | schematic, splitter bus wiring |
+| `make datasheet` (outside CI), electrode sweeps, tests and plots | tt, ss_cold | 9.1 min (4.1 to 4.4 min a sweep) | extracted splitters |
 
 RST_N must be held low for at least 50 us after VDD is in range, because the
 supply monitor ignores a reset given during its power-on delay.
@@ -117,8 +118,9 @@ supply monitor ignores a reset given during its power-on delay.
 The project needs the `signoff` command of the chip machine image, together
 with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13 and the
 IHP SG13G2 kit under `PDK_ROOT`. `make datasheet` installs matplotlib from PyPI
-into a virtual environment under build/, because the machine's Python has none. Only a run whose last line is `SIGNOFF PASS`
-is signed off; `SIGNOFF OPEN` means that every miss is on the pending list.
+into a virtual environment under build/, because the machine's Python has none.
+Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that every miss is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 

@@ -77,9 +77,9 @@ monitor holds both DACs off, so the rails may come up in either order.
 
 ### Gate exposure
 
-Every gate that is switched between the rails sees the whole of VDD. Above 3.3 V this exceeds the
-3.3 V largest VGS that the process specification gives for its HV MOS devices (its HV-MOS
-sections), and the PDK's safe-operating-area warning is set at 3.0 V. The specification of the
+Every gate that is switched between the rails sees the whole of VDD. Above 3.3 V this exceeds
+the largest VGS of 3.3 V that the process specification's HV-MOS sections give, and the PDK's
+safe-operating-area warning is set at 3.0 V. The specification of the
 channel sets both the rail and the device family, so the circuit carries no fix and the exposure
 is stated here. We have not assessed the lifetime at 3.6 V.
 
@@ -136,7 +136,7 @@ the current moves by less than about 0.01 % over the range. The 300-sample run o
 command (`make mismatch-code1` at commit 5b86a59) gives -0.124 to +0.096 nC for the
 residual_mismatch row.
 
-Further figures from the same runs:
+Further figures, each with its run:
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ Further figures from the same runs:
 | Trip to DAC off on the 9.1 mV/us ramp | 63 / 59 / 68 ns | tt / ss_cold / ff_hot | extracted | trip bench |
 | Booster offset sigma | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
 | Code-1 anodic width, mean +- sigma | 99.2 +- 6.4 us | tt, 2.9 V, 300 samples | model from extracted block runs | `make mismatch-code1` at 5b86a59 |
-| Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | datasheet sweep |
+| Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | `make datasheet` at 0a74bcc |
 | Residual at codes 2, 4, 8 and 16 | +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at ff88728 |
 
 The four crossings of the ranges (ss at 3.6 V and 0 C, ff at 2.9 V and 70 C, ss with bcs passives
@@ -201,7 +201,8 @@ A part is trimmed at full scale, at its working supply:
 
 1. Tie both trim buses to 16 and connect the electrode model (or the real electrode) to ELEC.
 2. Run cycles at CODE 31. For each, read the voltage across C_H before START and 20 us or more
-   after BUSY falls. The residual is C_H times the change. Average a few cycles.
+   after BUSY falls. The residual is C_H times the change, positive when more charge was returned
+   than taken. Average a few cycles.
 3. Take n as the residual divided by 17.6 pC, rounded. For a positive residual raise TRIM_N by n,
    for a negative one raise TRIM_P by -n. Where a bus would leave 0 to 31, move the other the
    opposite way for the remainder.
@@ -247,8 +248,9 @@ yet made.
 Both polarities at code 31, with the electrode ramped from VDD/2 to each rail, at tt and ss_cold,
 from the extracted splitter cores with every other block from its schematic. The run is named in
 the plot's title. The current stays within 2 % of its value at VDD/2 down to 0.377 V and up to
-VDD - 0.354 V at tt, and down to 0.368 V and up to VDD - 0.355 V at ss_cold. The difference
-between the two polarities is the DAC mismatch, which the charge detection removes.
+VDD - 0.354 V at tt, and down to 0.368 V and up to VDD - 0.355 V at ss_cold. The two polarities
+differ by about 2 % because DAC_N and DAC_P are separate sources, and the charge detection
+removes that difference.
 
 ### Electrode offset over a 5 Hz train
 
@@ -271,5 +273,5 @@ in the layout note "Drawn splitter cores".
 `make datasheet` runs the generator's own tests and then makes every plot above except the
 splitter pictures. The plots of the model need `make model` and `make model-codes`. The residual
 plot takes the code logs of the last own-test run and of `make codes`, and a channel run of its
-own at tt, and runs each one that is missing (16 to 24 CPU minutes a run). The sweep takes about
-4.5 CPU minutes a corner, and the tests and plotting a few seconds.
+own at tt, and runs each one that is missing (16 to 24 CPU minutes a run). The two sweeps, the
+tests and the plotting took 9.1 CPU minutes at commit 0a74bcc, almost all of it in the sweeps.
