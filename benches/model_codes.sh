@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # The channel model at every code from the block runs at tt (3.3 V, 27 C, no
 # mismatch, schematic splitters), beside the transistor runs of the same codes.
-# Writes build/model-codes/model_codes.csv and doc/notes/model-codes.md.
+# Writes build/model-codes/model_codes.csv, the residuals for the datasheet's plot and
+# doc/notes/model-codes.md.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 run="$root/build/model-codes"
@@ -26,6 +27,7 @@ cat paths.log comparator.log > figures.txt
 figure() {
   sed -n -E "s/^$2 = ([-+0-9.eE]+)\$/\\1/p" "$1" | tail -n 1
 }
+mkdir -p residuals
 echo "code,model_residual_nc,model_anodic_us,model_ended,transistor_residual_nc" > model_codes.csv
 for code in $(seq 1 31); do
   if ! vvp -n "$root/build/model/cycle_tb.vvp" +figures=figures.txt +code=$code > "model_$code.log" 2>&1; then
@@ -45,6 +47,7 @@ for code in $(seq 1 31); do
     31) transistors=$(figure "$root/build/signoff/stim/spec/channel/tt/channel.log" residual_nc 2>/dev/null) ;;
   esac
   echo "$code,$residual,$anodic,$ended,$transistors" >> model_codes.csv
+  echo "code = $code residual_nc = $residual" >> residuals/model.txt
 done
 
 # NOTE
