@@ -44,7 +44,7 @@ for code in $(seq 1 31); do
   transistors=""
   case $code in
     1|2|4|8|16) transistors=$(figure "$root/build/tests/code_$code/run.log" residual_nc 2>/dev/null) ;;
-    31) transistors=$(figure "$root/build/signoff/stim/spec/channel/tt/channel.log" residual_nc 2>/dev/null) ;;
+    31) transistors=$(figure "$root/build/datasheet/channel-tt/spec/channel/tt/channel.log" residual_nc 2>/dev/null) ;;
   esac
   echo "$code,$residual,$anodic,$ended,$transistors" >> model_codes.csv
   echo "code = $code residual_nc = $residual" >> residuals/model.txt
@@ -60,7 +60,7 @@ done
   echo "comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one"
   echo "cycle at each code. The transistor column is the whole channel at the same corner and trim,"
   echo "from the own test at code 1 and the runs of \`make codes\` (schematic splitters with the"
-  echo "extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores), where"
+  echo "extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores, the run of make datasheet), where"
   echo "their logs were present in build/. Codes without a transistor run are marked as not run."
   echo
   echo "| Code | Model residual (nC) | Model anodic (us) | Ended by comparator | Transistor residual (nC) |"

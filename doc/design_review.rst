@@ -202,10 +202,10 @@ eased for any of them.
      - The anodic turn-on pulls MAIN_P about 0.2 V off TAP_P for about
        0.5 us, an edge term of the residual.
      - minor
-     - None in the circuit yet. The mismatch command measures the edge
-       charges of both paths from block runs, and the real-number model
-       must carry them per corner.
-     - mismatch command (edge terms); model agreement row, not built yet
+     - None in the circuit. The block runs measure the edge charges of both
+       paths at each corner, and the channel model carries them as charge
+       steps at the phase edges.
+     - channel bench (model_agreement at every corner); mismatch command
    * - R19
      - booster_p's 400 um2 pair alone gave about 0.5 mV, so no load could
        bring it to 0.35 mV.

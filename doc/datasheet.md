@@ -221,8 +221,9 @@ check fail.
 |---|---|---|---|
 | array_bits_swapped | circuit | The integrator's two lowest code bits are swapped in its port list, so the capacitor array no longer follows the DAC at codes 1, 2, 5, 6 and so on | own test cap_array (the OUT swing leaves its expected value) |
 | splitter_top_row_dummy | layout | The main units' loop stops one row short, so the top row is drawn as shorted dummies and each main branch has 124 units | LVS of splitter_n |
-| timeout_from_gap | logic | to be filled | logic_bench |
-| a circuit fault that moves a model figure | circuit | to be filled | to be filled |
+| timeout_from_gap | logic | The anodic timeout is counted from the start of GAP instead of from anodic_set, so anodic_stop comes 10 clocks early | logic_bench (the sequencer's bench around the model) |
+| fault_kept_by_por | logic | por_n no longer clears the FAULT register, so FAULT is unknown after a power-on reset | logic_reset (the reset test counts the unknown output) |
+| booster_p_load_length | circuit | Two digits of one degeneration resistor's length in booster_p's mirror load are transposed (690 um for 960 um), which holds MAIN_P about 10.6 mV off TAP_P | own test model_blocks (the model on the block runs at 2.9 V shows the booster offset and the residual moved) |
 
 ## Plots
 
