@@ -25,7 +25,7 @@ flow:
 	signoff sim signoff/stim.toml flow --corner tt --out build/flow
 
 # The whole channel at tt, full scale
-channel: rtl
+channel: rtl layout
 	signoff sim signoff/stim.toml channel --corner tt
 
 own-tests: rtl
