@@ -93,6 +93,12 @@ signoff: layout
 clock-stop-anodic: rtl
 	bash tests/ngspice.sh tests/clock_stop_anodic.sp
 
+# The whole channel with CLK stopped for 20 us in mid-cathodic, outside CI for the same
+# reason; its last run is recorded in doc/notes/clock-stop-anodic.md
+.PHONY: clock-stop-cathodic
+clock-stop-cathodic: rtl
+	bash tests/ngspice.sh tests/clock_stop_cathodic.sp
+
 # The whole channel with RST_N applied in the interphase gap, outside CI for the same
 # reason; its last run is recorded in doc/notes/clock-stop-anodic.md
 .PHONY: reset-in-gap

@@ -145,8 +145,9 @@ eased for any of them.
        latch stays set, so the anodic phase resumes with the clock.
      - own tests clock_watchdog_tt, clock_watchdog_ss_cold and
        clock_watchdog_ff_hot (block, heartbeat stopped low and high);
-       clock_stop_cathodic (whole channel at tt); ``make clock-stop-anodic``
-       outside CI (2 ms stop, recorded in its note)
+       sequencer sign-off bench through the model; ``make
+       clock-stop-cathodic`` (20 us) and ``make clock-stop-anodic`` (2 ms)
+       outside CI, recorded in their note
    * - R14
      - The code reached the capacitor array on the edge that opened the
        integrator reset, so part of 77.5 pF times the OTA offset stayed on
@@ -177,10 +178,10 @@ eased for any of them.
        a level_down and its synchroniser and raises FAULT for that cycle.
        DONE lasts two clocks, so a flag caught on the edge that closes the
        reset is still seen.
-     - Icarus sequencer bench (stops in CATHODIC, in WATCH with the latch
-       cleared during the stop, on the edge before DONE, after the reset
-       closed and in IDLE); own test clock_stop_cathodic and
-       ``make clock-stop-anodic`` end with FAULT
+     - sequencer sign-off bench and own Icarus bench (stops in CATHODIC,
+       in WATCH with the latch cleared during the stop, on the edge before
+       DONE, after the reset closed and in IDLE); ``make
+       clock-stop-cathodic`` and ``make clock-stop-anodic`` end with FAULT
    * - R13
      - The first-cut boosters were estimated at 0.68 mV (N) and 0.54 mV (P)
        of offset sigma, which times out about 1 % of channels at code 1.
@@ -222,7 +223,12 @@ eased for any of them.
        so the 2 ms clock stop and the reset in the gap moved out of CI, to
        ``make clock-stop-anodic`` and ``make reset-in-gap``, and the
        power-up tests end 20 us after the release. The clean-clone CI took
-       210 CPU minutes with the reset test still in it.
+       210 CPU minutes with the reset test still in it. The channel bench
+       runs the model beside its transistor cycle, so model agreement needs
+       no channel run of its own, and the circuit fault that moves a model
+       figure reruns only an own block test. With the model, the flow and
+       their faults CI took 196 CPU minutes, so the 20 us clock stop also
+       moved out, to ``make clock-stop-cathodic``.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.

@@ -67,7 +67,6 @@ tests=(
   "clock_watchdog_tt|bash tests/ngspice.sh tests/clock_watchdog_tt.sp"
   "clock_watchdog_ss_cold|bash tests/ngspice.sh tests/clock_watchdog_ss_cold.sp"
   "clock_watchdog_ff_hot|bash tests/ngspice.sh tests/clock_watchdog_ff_hot.sp"
-  "clock_stop_cathodic|bash tests/ngspice.sh tests/clock_stop_cathodic.sp"
   "model_equal_shares|python3 tests/model_test.py equal_shares"
   "model_offset_swapped|python3 tests/model_test.py offset_swapped"
   "model_p_share_double|python3 tests/model_test.py p_share_double"

@@ -52,7 +52,7 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 ## Results
 
 The figures below come from `signoff run` in a clean-clone run of `.ci/run`
-(empty HOME) at commit 5d2a3c1, in ngspice with the kit's models. The two
+(empty HOME) at commit d547c8d, in ngspice with the kit's models. The two
 splitter cores are simulated as their extracted layouts (capacitance only),
 every other block from its transistor schematic. Rows still open are listed
 in signoff/pending, which `make test` prints; the crossings of the ranges,
@@ -77,9 +77,12 @@ doc/notes/code1-timeout-rate.md and doc/notes/code-runs.md.
 | Booster phase margin | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | stability command |
 | Booster offset sigma | 0.35 mV or less | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
 | Splitter tap share error | within 1 % | -0.25 / -0.29 / -0.15 % (N), -0.10 / -0.10 / -0.04 % (P) | tt / ss_cold / ff_hot | split benches, extracted cores |
+| Model residual less the transistors' | within 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
+| Electrode offset at 5 Hz (stretch) | within 50 mV | -3.98 mV | tt | channel bench, model |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
+| Sequencer setup and hold slack, 5 % derate | 0 ns or more | 698.3 ns, 0.284 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
+| Sequencer routing and DRC violations | 0 | 0 | | flow command |
 
-The model rows (model agreement, the 5 Hz offset) and the logic rows (the
-sequencer's sign-off bench, reset, slacks and routing) are not measured yet.
 The datasheet (doc/datasheet.md) carries every row with its source and run,
 together with the pins, operating conditions, cycle timing, trim procedure and
 plots.
@@ -101,13 +104,19 @@ Single runs at one corner, measured in the same days on a shared machine:
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
 | channel bench | tt | 23.6 min | extracted splitters |
-| own whole-channel tests (code_1, clock_stop_cathodic) | tt | 18.1 to 18.3 min each (15.3 to 15.5 min on a quiet machine) | schematic, splitter bus wiring |
+| own whole-channel test code_1 | tt | 17 min in CI (15.3 to 15.5 min on a quiet machine) | schematic, splitter bus wiring |
+| `make clock-stop-cathodic` (outside CI) | tt | about 18 min (wall, in the CI at d547c8d) | schematic, splitter bus wiring |
 | own power-up tests | tt | 5.3 min (VDD first), 4.8 min (VDDD first) | schematic, splitter bus wiring |
 | mismatch command | tt, one sample | 1.3 to 1.5 min (wall time of a sample in the 300-sample run) | extracted splitters |
 | split bench | tt | 1.1 min (N), 0.8 min (P) | extracted |
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
 | `make reset-in-gap` (outside CI) | tt | about 16 min (wall, quiet machine) | schematic, splitter bus wiring |
 | `make codes` (outside CI), one code | tt | 18.3 to 20.5 min | schematic, splitter bus wiring |
+| block runs of the channel bench (paths and comparator decks) | each corner | about 1.3 min beside the channel run | extracted splitters |
+| channel model, one cycle and the 5 Hz train | each corner | 0.1 s and 1.4 to 2.0 s | model |
+| sequencer bench | none | about 3 s | RTL in the model |
+| flow command | slow and fast Liberty | 3.4 min | routed sequencer |
+| `make model-codes` (outside CI) | tt | about 1.3 min | schematic block runs, model |
 | `make datasheet` (outside CI), electrode sweeps, tests and plots | tt, ss_cold | 9.1 min (4.1 to 4.4 min a sweep) | extracted splitters |
 
 RST_N must be held low for at least 50 us after VDD is in range, because the
@@ -116,8 +125,9 @@ supply monitor ignores a reset given during its power-on delay.
 ## Using it
 
 The project needs the `signoff` command of the chip machine image, together
-with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13 and the
-IHP SG13G2 kit under `PDK_ROOT`. `make datasheet` installs matplotlib from PyPI
+with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13, the
+IHP SG13G2 kit under `PDK_ROOT`, and the OpenROAD flow scripts under
+`FLOW_HOME` with Yosys, OpenROAD and KLayout. `make datasheet` installs matplotlib from PyPI
 into a virtual environment under build/, because the machine's Python has none.
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every miss is on the pending list.
@@ -136,8 +146,10 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | `make -j2 crossings` | trip, compliance, stability and channel benches at four crossings of the ranges |
 | `make codes` | the whole channel at codes 2, 4, 8 and 16 |
 | `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
+| `make clock-stop-cathodic` | the whole channel with CLK stopped for 20 us in mid-cathodic |
 | `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
 | `make reset-in-gap` | the whole channel with RST_N applied in the interphase gap |
+| `make model-codes` | the channel model at every code from 1 to 31 beside the transistor runs |
 | `make datasheet` | the generator's tests and the plots of doc/datasheet.md (needs `make model` and `make model-codes`) |
 
 `.ci/run` installs what the project uses and calls `make test`. The last
@@ -149,6 +161,8 @@ line of `make test` counts the own tests as `N passed, N failed`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block; stim_channel.spice is the top level |
 | rtl/ | the phase sequencer in SystemVerilog |
+| model/ | the real-number model of the channel and its cycle and train testbenches |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer |
 | benches/ | ngspice decks and command benches run by `signoff` |
 | layout/ | the KLayout script that draws the splitter cores, and its picture generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |

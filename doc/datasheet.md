@@ -84,10 +84,11 @@ channel sets both the rail and the device family, so the circuit carries no fix 
 is stated here. We have not assessed the lifetime at 3.6 V.
 
 The channel bench prints the largest |VGS| that it sees as vgs_max_v. It is the rail at every
-corner, 3.3 V at tt, 2.9 V at ss_cold and 3.6 V at ff_hot (clean-clone CI at commit 5d2a3c1).
-The splitter gates sit inside the rails. At tt the code runs at commit ff88728 gave at most 2.98 V
-(splitter_n) and 3.09 V (splitter_p), the latter at the anodic turn-on. Their figure at 3.6 V has
-not been recorded.
+corner, 3.3 V at tt, 2.9 V at ss_cold and 3.6 V at ff_hot (clean-clone CI at commit d547c8d).
+The splitter units also see the whole rail between phases, when their common node sits at the far
+rail. During a phase their gates sit inside the rails, at most 3.04 V (splitter_n) and 3.09 V
+(splitter_p) at tt and 3.32 V and 3.39 V at ff_hot, the latter at the anodic turn-on (the channel
+bench's vgs_split_n and vgs_split_p measures in the same CI run).
 
 ### Logic timing
 
@@ -105,7 +106,7 @@ Every row of the specification is listed with its locked limit. The source says 
 simulated. "Extracted" means the two splitter cores as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit 5d2a3c1, and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit d547c8d, and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
@@ -123,13 +124,13 @@ figure is at trim 16 on both splitters unless the row says untrimmed.
 | booster_stability, both polarities at full scale and LSB | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | extracted | stability command |
 | tap_share of splitter_n, one full-scale sinking phase against 1/132 | -1 to 1 % | -0.25 / -0.29 / -0.15 % | tt / ss_cold / ff_hot | extracted | split bench |
 | tap_share of splitter_p, one full-scale sourcing phase against 1/132 | -1 to 1 % | -0.10 / -0.10 / -0.04 % | tt / ss_cold / ff_hot | extracted | split bench |
-| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | not yet measured | tt / ss_cold / ff_hot | model and extracted | channel bench |
-| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | not yet measured | tt | model | channel bench |
-| logic_bench, failures of the sequencer's self-checking bench | 0 | not yet measured | | logic simulation | sequencer bench |
-| logic_reset, unknown outputs after reset in Icarus | 0 | not yet measured | | logic simulation | sequencer bench |
-| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | not yet measured | slow / fast | routed sequencer | flow command |
-| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | not yet measured | slow / fast | routed sequencer | flow command |
-| logic_route, routing and DRC violations | 0 | not yet measured | | routed sequencer | flow command |
+| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
+| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -3.98 mV | tt | model | channel bench |
+| logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | sequencer RTL in the model | sequencer bench |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | sequencer RTL | sequencer bench |
+| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 698.3 ns (699.3 ns at fast) | slow / fast | routed sequencer | flow command |
+| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | 0.284 ns (0.680 ns at slow) | slow / fast | routed sequencer | flow command |
+| logic_route, routing and DRC violations | 0 | 0 | | routed sequencer | flow command |
 
 The compliance figure is below the simulator's relative tolerance (1e-4), so it says only that
 the current moves by less than about 0.01 % over the range. The 300-sample run of the mismatch
@@ -232,15 +233,15 @@ check fail.
 ![Full-scale cycle at tt](datasheet_cycle.png)
 
 Electrode current, C_H voltage and integrator output over one cycle at code 31, tt, from the
-real-number model. Not yet made.
+real-number model, with the block runs of the channel bench at tt as its parameters.
 
 ### Residual against code
 
 ![Residual against code](datasheet_residual.png)
 
 The model's residual at every code beside the transistors' at codes 1, 2, 4, 8 and 16 (schematic
-with the splitter bus wiring) and 31 (channel bench, extracted cores), all at tt and trim 16. Not
-yet made.
+with the splitter bus wiring) and 31 (channel bench, extracted cores), all at tt and trim 16. The model's parameters here are
+the block runs of `make model-codes` at 3.3 V with schematic splitters.
 
 ### Output current against electrode voltage
 
@@ -258,7 +259,7 @@ removes that difference.
 ![Electrode offset over a 5 Hz train](datasheet_offset.png)
 
 The electrode offset from VREF at the end of each cycle of a 5 Hz train at tt and trim 16, from
-the real-number model. Not yet made.
+the real-number model, with the block runs of the channel bench at tt as its parameters.
 
 ### Splitter layouts
 

@@ -65,7 +65,17 @@ The train testbench runs full-scale cycles at 5 Hz, stepping each idle time with
 
 ## Results
 
-All figures below come from the model at commit ad235c6 on figure files copied from the block-run logs, beside benches/charge_balance.py on the same files. The nominal file is from the paths and comparator decks at tt, 3.3 V, 27 C without mismatch, and the sample file is from sample 1 of the 300-sample mismatch run at tt, 2.9 V.
+The channel bench runs the block runs at its corner, feeds them to the model and prints the model's residual beside the transistors'. These figures are from `signoff run` in the clean-clone CI at commit d547c8d, with the splitter cores extracted and every other block from its schematic.
+
+| Corner | Transistors (nC) | Model (nC) | model_error_nc | offset_5hz_mv |
+|---|---|---|---|---|
+| tt | -0.0115 | -0.0079 | +0.0036 | -3.98 |
+| ss_cold | -0.0147 | -0.0147 | -0.0001 | -7.40 |
+| ff_hot | -0.0091 | -0.0033 | +0.0058 | -1.68 |
+
+The limit of model_agreement is 0.05 nC. The model has no block run of the integrator's reset injection yet, so it takes that charge as zero, and the differences above bound what it leaves out together with the edges that the block runs take from a 1 kOhm enable rather than from the latch.
+
+The figures below come from the model at commit ad235c6 on figure files copied from the block-run logs, beside the closed-form charge balance that the mismatch command used before the model took it over, on the same files. The nominal file is from the paths and comparator decks at tt, 3.3 V, 27 C without mismatch, and the sample file is from sample 1 of the 300-sample mismatch run at tt, 2.9 V.
 
 | Figure | Nominal tt, model | Nominal tt, charge balance | Sample 1, model | Sample 1, charge balance |
 |---|---|---|---|---|
@@ -88,3 +98,7 @@ tests/model_test.py runs the testbenches on the equal-share case (tests/cases/mo
 - Both traces.
 
 tests/model_watchdog_tb.sv stops the clock for 20 us in the anodic phase and checks that DAC_P turns off 8.09 us after the last heartbeat edge, comes back with the next one, that the cycle still balances and ends with FAULT, and that a stop in idle is not flagged.
+
+tests/model_blocks.sh runs the paths and comparator decks as they stand (tt, 2.9 V, 27 C, schematic splitters, no mismatch), the centre of the mismatch row, and the model at codes 31 and 1. Untrimmed, the cycle must end by the comparator with a residual within 0.1 nC, code 1 must last 90 us to 110 us, and both boosters must hold their systematic offsets within 0.5 mV. It gives -0.011 nC, 99.15 us and offsets under 3 uV. The planted fault booster_p_load_length (one degeneration resistor of booster_p's load at 690 um instead of 960 um) moves booster_offset_p_mv to -10.6 mV, the residual to -0.58 nC and code 1 to 35 us, and this test fails on all three.
+
+`make model-codes` runs the same block decks at 3.3 V and the model at every code, beside the transistor runs (note "Model residual at every code").

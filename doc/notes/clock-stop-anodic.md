@@ -5,8 +5,7 @@
 `make clock-stop-anodic` runs tests/clock_stop_anodic.sp: the whole channel at tt (3.3 V, 27 C,
 schematic cells with the extracted wiring of the splitter buses, no mismatch) at code 31, with CLK
 held high for 2 ms from 50 clocks into the anodic phase, then running again. It is kept out of CI,
-because a whole-channel run costs about 18 CPU minutes and CI has 200 CPU minutes in all; the
-20 us stop in mid-cathodic (clock_stop_cathodic) stays among the own tests.
+because a whole-channel run costs about 18 CPU minutes and CI has 200 CPU minutes in all.
 
 Last run, at commit 715f10d, 18.2 CPU minutes (machine shared with other runs), PASS:
 
@@ -19,8 +18,16 @@ Last run, at commit 715f10d, 18.2 CPU minutes (machine shared with other runs), 
 | FAULT at the end of the cycle | 1.2 V (high) |
 | BUSY at the end of the cycle | 0 V (low) |
 
-For comparison, clock_stop_cathodic in the same batch: enable off 4.62 us after the last edge,
--0.430 nC while stopped, residual -0.034 nC, FAULT high at the end.
+## Clock stopped for 20 us in mid-cathodic
+
+`make clock-stop-cathodic` runs tests/clock_stop_cathodic.sp: the same channel with CLK held for
+20 us in the cathodic phase. It left CI once the channel model, the sequencer's flow and their
+faults had brought the clean-clone CI at commit d547c8d to 196.0 CPU minutes. In CI the stopped
+clock is still covered by the sequencer's sign-off bench through the model (stops in CATHODIC, in
+WATCH, after the reset closed and in IDLE) and by the clock watchdog's block tests at the three
+corners. Its last run was in that CI (about 18 minutes of wall time on a busy 8-core machine),
+PASS: enable off 4.62 us after the last edge (bound 1 to 10 us), back on 0.051 us after the clock
+resumed, -0.430 nC delivered while stopped, residual -0.034 nC, FAULT high at the end.
 
 ## Reset in the interphase gap
 
