@@ -52,7 +52,7 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 ## Results
 
 The figures below come from `signoff run` in a clean-clone run of `.ci/run`
-(empty HOME) at commit d547c8d, in ngspice with the kit's models. The two
+(empty HOME) at commits d547c8d and 0bd31de (the same figures), in ngspice with the kit's models. The two
 splitter cores are simulated as their extracted layouts (capacitance only),
 every other block from its transistor schematic. Rows still open are listed
 in signoff/pending, which `make test` prints; the crossings of the ranges,
@@ -94,16 +94,20 @@ gigaohms.
 
 ## CPU time
 
-The clean-clone `.ci/run` at commit 0527b99 took 172.9 CPU minutes
-(`/usr/bin/time`, user and system, 43.7 minutes of wall time on an otherwise
-idle 8-core machine). The allowance is 200 CPU minutes. The run before it, at
-commit 278d265 with reset_in_gap still among the own tests, took 209.7 CPU
-minutes, so that test now runs as `make reset-in-gap`.
+The clean-clone `.ci/run` at commit 0bd31de took 191.4 CPU minutes
+(`/usr/bin/time`, user and system, 50.1 minutes of wall time on an otherwise
+idle 8-core machine), with 89 own tests passed and none failed. The allowance
+is 200 CPU minutes. The run before it, at commit d547c8d with the 20 us clock
+stop still among the own tests, took 196.0 CPU minutes, so that test now runs
+as `make clock-stop-cathodic`. Earlier runs took 172.9 CPU minutes at 0527b99,
+before the model, the flow and their faults, and 209.7 at 278d265 with
+reset_in_gap still in CI. The same content has measured up to 10 % apart from
+one run to the next.
 Single runs at one corner, measured in the same days on a shared machine:
 
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
-| channel bench | tt | 23.6 min | extracted splitters |
+| channel bench, transistor cycle | each corner | 25 to 26 min (wall, in the CI at d547c8d) | extracted splitters |
 | own whole-channel test code_1 | tt | 17 min in CI (15.3 to 15.5 min on a quiet machine) | schematic, splitter bus wiring |
 | `make clock-stop-cathodic` (outside CI) | tt | about 18 min (wall, in the CI at d547c8d) | schematic, splitter bus wiring |
 | own power-up tests | tt | 5.3 min (VDD first), 4.8 min (VDDD first) | schematic, splitter bus wiring |
