@@ -51,12 +51,13 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 
 ## Results
 
-The figures below come from `signoff run` in a clean-clone run of `.ci/run`
-(empty HOME) at commits d547c8d and 0bd31de (the same figures), in ngspice with the kit's models. The two
-splitter cores are simulated as their extracted layouts (capacitance only),
-every other block from its transistor schematic. Rows still open are listed
-in signoff/pending, which `make test` prints; the crossings of the ranges,
-the 300 mismatch samples and the code runs are in doc/notes/crossings.md,
+The figures below come from `signoff run` in clean-clone runs of `.ci/run`
+(empty HOME) at commits d547c8d and 0bd31de, which gave the same figures, in
+ngspice with the kit's models. The two splitter cores are simulated as their
+extracted layouts (capacitance only), every other block from its transistor
+schematic. Rows still open would be listed in signoff/pending, which `make
+test` prints, and none is open. The crossings of the ranges, the 300 mismatch
+samples and the code runs are in doc/notes/crossings.md,
 doc/notes/code1-timeout-rate.md and doc/notes/code-runs.md.
 
 | Row | Limit | Figure | Corner | Run |
