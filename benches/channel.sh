@@ -15,40 +15,23 @@ ln -sfn "$root" root
 sed -e 's|^\.include circuits/stim_channel\.spice|.include root/circuits/stim_channel.spice|' \
     -e 's|\$ROOT|./root|g' "$root/benches/channel.sp" > channel_source.sp
 bash "$root/benches/corner_deck.sh" channel_source.sp channel.sp
-for part in paths comparator; do
-  bash "$root/benches/corner_deck.sh" "$root/benches/mismatch_$part.sp" "block_$part.sp"
-done
 
 # TRANSISTORS AND BLOCK RUNS
-# The block runs are short and go beside the channel run. stdbuf keeps ngspice's
-# notes in order with its figures.
-run() {
-  timeout 6000 stdbuf -o0 -e0 ngspice -b "$1.sp" > "$1.log" 2>&1
-  echo $? > "$1.status"
-}
-run channel &
-run block_paths &
-run block_comparator &
-wait
-
-status=0
-for part in channel block_paths block_comparator; do
-  checked="$part.log"
-  if [ $part = block_comparator ]; then
-    sed -n '/^ramp delay run$/,$p' "$part.log" > block_ramp.log
-    checked=block_ramp.log
-  fi
-  if [ "$(cat $part.status)" != 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "$part.log" \
-     || grep -q -E '[Tt]ransient op|source stepping failed' "$checked"; then
-    echo "$part run failed, see $SIGNOFF_DIR/$part.log"
-    status=1
-  fi
-done
-[ $status -eq 0 ] || exit 1
+# The block runs are short and go beside the channel run.
+timeout 6000 ngspice -b channel.sp > channel.log 2>&1 &
+channel_run=$!
+bash "$root/benches/block_runs.sh"
+blocks=$?
+wait $channel_run
+channel=$?
+if [ $channel -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!|[Tt]ransient op|source stepping failed' channel.log; then
+  echo "channel run failed, see $SIGNOFF_DIR/channel.log"
+  exit 1
+fi
+[ $blocks -eq 0 ] || exit 1
 grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' channel.log
 
 # MODEL
-cat block_paths.log block_comparator.log > figures.txt
 for bench in cycle train; do
   if ! vvp -n "$root/build/model/${bench}_tb.vvp" +figures=figures.txt > "model_$bench.log" 2>&1; then
     echo "model $bench run failed, see $SIGNOFF_DIR/model_$bench.log"

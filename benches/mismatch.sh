@@ -5,32 +5,12 @@ cd "$SIGNOFF_DIR"
 bash "$root/benches/spiceinit.sh" .
 
 # BLOCK RUNS
-# Both decks run in one sample, so they share its mismatch draw. A log that shows
-# an error or a stalled step fails the sample, and so does a transient operating
-# point anywhere but in the comparator's offset sweep, which checks its own points.
-# stdbuf keeps ngspice's notes in order with its figures.
-status=0
-for part in paths comparator; do
-  bash "$root/benches/corner_deck.sh" "$root/benches/mismatch_$part.sp" "mismatch_$part.sp"
-  timeout 1200 stdbuf -o0 -e0 ngspice -b "mismatch_$part.sp" > "mismatch_$part.log" 2>&1
-  code=$?
-  checked="mismatch_$part.log"
-  if [ $part = comparator ]; then
-    sed -n '/^ramp delay run$/,$p' "mismatch_$part.log" > mismatch_ramp.log
-    checked=mismatch_ramp.log
-  fi
-  if [ $code -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "mismatch_$part.log" \
-     || grep -q -E '[Tt]ransient op|source stepping failed' "$checked"; then
-    echo "mismatch $part run failed, see $SIGNOFF_DIR/mismatch_$part.log"
-    status=1
-  fi
-done
-[ $status -eq 0 ] || exit 1
+# Both decks run in one sample, so they share its mismatch draw.
+bash "$root/benches/block_runs.sh" || exit 1
 
 # MODEL
 # The channel model takes the sample's figures as its parameters. Code 31 gives the
 # residual, code 1 the anodic width that sets the timeout rate.
-cat mismatch_paths.log mismatch_comparator.log > figures.txt
 for code in 31 1; do
   if ! vvp -n "$root/build/model/cycle_tb.vvp" +figures=figures.txt +code=$code > "model_$code.log" 2>&1; then
     echo "model run at code $code failed, see $SIGNOFF_DIR/model_$code.log"

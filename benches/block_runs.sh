@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# The paths and comparator decks at the corner that signoff sets, run in the current
+# folder. Their figures go to figures.txt, the channel model's parameters.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+
+# A log that shows an error or a stalled step fails the run, and so does a transient
+# operating point anywhere but in the comparator's offset sweep, which checks its own
+# points. stdbuf keeps ngspice's notes in order with its figures.
+status=0
+for part in paths comparator; do
+  bash "$root/benches/corner_deck.sh" "$root/benches/mismatch_$part.sp" "mismatch_$part.sp"
+  timeout 1200 stdbuf -o0 -e0 ngspice -b "mismatch_$part.sp" > "mismatch_$part.log" 2>&1
+  code=$?
+  checked="mismatch_$part.log"
+  if [ $part = comparator ]; then
+    sed -n '/^ramp delay run$/,$p' "mismatch_$part.log" > mismatch_ramp.log
+    checked=mismatch_ramp.log
+  fi
+  if [ $code -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "mismatch_$part.log" \
+     || grep -q -E '[Tt]ransient op|source stepping failed' "$checked"; then
+    echo "$part block run failed, see $PWD/mismatch_$part.log"
+    status=1
+  fi
+done
+[ $status -eq 0 ] || exit 1
+cat mismatch_paths.log mismatch_comparator.log > figures.txt
