@@ -52,13 +52,14 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 ## Results
 
 The figures below come from `signoff run` in clean-clone runs of `.ci/run`
-(empty HOME) at commits d547c8d and 0bd31de, which gave the same figures, in
-ngspice with the kit's models. The two splitter cores are simulated as their
-extracted layouts (capacitance only), every other block from its transistor
-schematic. Rows still open would be listed in signoff/pending, which `make
-test` prints, and none is open. The crossings of the ranges, the 300 mismatch
-samples and the code runs are in doc/notes/crossings.md,
-doc/notes/code1-timeout-rate.md and doc/notes/code-runs.md.
+(empty HOME) at commits d547c8d, 0bd31de and 89d4f9d, which gave the same
+figures, in ngspice with the kit's models. The two splitter cores are
+simulated as their extracted layouts (capacitance only), every other block
+from its transistor schematic. Open items are listed in signoff/pending, which
+`make test` prints. No row of the specification is open, only the CI time.
+The crossings of the ranges, the 300 mismatch samples and the code runs are in
+doc/notes/crossings.md, doc/notes/code1-timeout-rate.md and
+doc/notes/code-runs.md.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -95,15 +96,17 @@ gigaohms.
 
 ## CPU time
 
-The clean-clone `.ci/run` at commit 0bd31de took 191.4 CPU minutes
-(`/usr/bin/time`, user and system, 50.1 minutes of wall time on an otherwise
-idle 8-core machine), with 89 own tests passed and none failed. The allowance
-is 200 CPU minutes. The run before it, at commit d547c8d with the 20 us clock
-stop still among the own tests, took 196.0 CPU minutes, so that test now runs
-as `make clock-stop-cathodic`. Earlier runs took 172.9 CPU minutes at 0527b99,
-before the model, the flow and their faults, and 209.7 at 278d265 with
-reset_in_gap still in CI. The same content has measured up to 10 % apart from
-one run to the next.
+The last clean-clone `.ci/run`, at commit 89d4f9d, took 208.2 CPU minutes
+(`/usr/bin/time`, user and system, 50.3 minutes of wall time on an otherwise
+idle 8-core machine), with 89 own tests passed and none failed. That is over the
+allowance of 200 CPU minutes, so ci_time stands on the pending list. The run
+before it, at commit 0bd31de with the same benches and tests (89d4f9d moves
+the block runs into one script and runs the channel deck without stdbuf), took 191.4 CPU minutes in 50.1 minutes,
+and the one at d547c8d, with the 20 us clock stop still among the own tests,
+took 196.0. The three whole-channel corners took about 2 minutes longer each
+in the last run, so one content varies by up to 9 % from run to run. Earlier
+runs took 172.9 CPU minutes at 0527b99, before the model, the flow and their
+faults, and 209.7 at 278d265 with reset_in_gap still in CI.
 Single runs at one corner, measured in the same days on a shared machine:
 
 | Run | Corner | CPU time | Netlist |
