@@ -228,7 +228,9 @@ eased for any of them.
        no channel run of its own, and the circuit fault that moves a model
        figure reruns only an own block test. With the model, the flow and
        their faults CI took 196 CPU minutes, so the 20 us clock stop also
-       moved out, to ``make clock-stop-cathodic``.
+       moved out, to ``make clock-stop-cathodic``. The next two runs took
+       191.4 and 208.2 CPU minutes for the same content, so CI time stays
+       on the pending list.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.
