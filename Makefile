@@ -31,9 +31,16 @@ channel: rtl layout
 own-tests: rtl
 	bash tests/run.sh
 
-# Whole-channel code tests at codes 2 to 16, recorded in doc/notes/code-runs.md
+# Whole-channel code tests at codes 1 to 16, recorded in doc/notes/code-runs.md
 codes: rtl
 	bash tests/codes.sh
+
+# Power-up with either rail first, outside CI; the last run is recorded in
+# doc/notes/clock-stop-anodic.md
+.PHONY: powerup
+powerup: rtl
+	bash tests/ngspice.sh tests/powerup_vdd_first.sp
+	bash tests/ngspice.sh tests/powerup_vddd_first.sp
 
 signoff: rtl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
@@ -172,7 +179,7 @@ doc/datasheet_offset.png: build/datasheet/train_tt.csv $(DATASHEET_GENERATOR) | 
 	  --run "make datasheet at $(DATASHEET_COMMIT)"
 
 # Residual against code
-# Codes 1 to 16 come from the last own-test and make codes logs, code 31 from a
+# Codes 1 to 16 come from the last make codes logs, code 31 from a
 # channel run of its own. Each one that is missing is run here, at 16 to 24 CPU
 # minutes a run.
 build/tests/code_%/run.log: | rtl

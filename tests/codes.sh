@@ -3,7 +3,7 @@ set -u
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
 note=doc/notes/code-runs.md
-codes=(2 4 8 16)
+codes=(1 2 4 8 16)
 
 run_code() {
   local code=$1
@@ -12,7 +12,7 @@ run_code() {
   echo $? > "build/tests/code_$code.status"
 }
 export -f run_code
-printf '%s\n' "${codes[@]}" | xargs -P 2 -I{} bash -c 'run_code {}'
+printf '%s\n' "${codes[@]}" | xargs -P "${CODE_JOBS:-2}" -I{} bash -c 'run_code {}'
 
 # FIGURES
 figure() {
@@ -23,15 +23,15 @@ figure() {
 
 failed=0
 {
-  echo "# Whole-channel runs at codes 2 to 16"
+  echo "# Whole-channel runs at codes 1 to 16"
   echo
   echo "Written by \`make codes\` (tests/codes.sh) from its last run, and committed with it."
   echo
   echo "The whole channel runs one cycle at each code with the typical trim, on the"
   echo "transistor schematics at tt (3.3 V, 27 C) with no mismatch. Each run passes"
-  echo "through the same code check as code 1 in CI: an OUT swing of 0.8 V to 1.0 V,"
-  echo "an anodic phase of 100 us +- 15 us ended by the comparator, and a residual"
-  echo "within 20 pC plus 3 % of the cathodic charge."
+  echo "through the code check: an OUT swing of 0.8 V to 1.0 V, an anodic phase of"
+  echo "100 us +- 15 us ended by the comparator, and a residual within 20 pC plus 3 %"
+  echo "of the cathodic charge."
   echo
   echo "| Code | Cathodic (nC) | Anodic (us) | Swing (V) | Residual (nC) | Bound (nC) | Verdict | CPU (min) |"
   echo "|---|---|---|---|---|---|---|---|"
