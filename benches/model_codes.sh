@@ -59,7 +59,7 @@ done
   echo "The channel model takes its parameters from the block runs of the output paths and the"
   echo "comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one"
   echo "cycle at each code. The transistor column is the whole channel at the same corner and trim,"
-  echo "from the own test at code 1 and the runs of \`make codes\` (schematic splitters with the"
+  echo "from the runs of \`make codes\` at codes 1 to 16 (schematic splitters with the"
   echo "extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores, the run of make datasheet), where"
   echo "their logs were present in build/. Codes without a transistor run are marked as not run."
   echo

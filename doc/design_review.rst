@@ -31,7 +31,8 @@ eased for any of them.
      - serious
      - Booster input pairs sized by area for a small offset; see S3 for the
        budget now set.
-     - mismatch command at code 1 (later work, listed in signoff/pending)
+     - mismatch command (code1_anodic_us through the model); own test
+       model_blocks (code 1 within 90 us to 110 us); ``make mismatch-code1``
    * - R3
      - The idle polarity's booster kept moving charge between ELEC and its
        floating splitter, which the integrator never saw.
@@ -58,7 +59,8 @@ eased for any of them.
      - A VDD-domain supply monitor holds both DAC enables off, resets the
        latch and closes the integrator reset until VDDD is valid and RST_N
        has been applied; level_up resolves to the safe state unpowered.
-     - own tests powerup_vdd_first and powerup_vddd_first
+     - ``make powerup`` (VDD first and VDDD first, outside CI); in CI only
+       the channel runs, whose rails ramp together
    * - R7
      - RST_N in GAP closed the integrator reset and threw away the only
        record of the delivered charge.
@@ -103,15 +105,15 @@ eased for any of them.
        through a second level_down (por_n), and the DACs are released only
        with it. RST_N reaches the monitor through its own level_up. The RTL
        has no initial values.
-     - own tests powerup_vdd_first and powerup_vddd_first; Icarus bench
-       (por_n with no clock)
+     - ``make powerup`` (outside CI); Icarus bench (por_n with no clock)
    * - S2
      - Every whole-channel run used code 31, so two swapped DAC bits at the
        capacitor array would pass sign-off while the OTA saturates at code 8.
      - serious
      - Own channel tests at codes 1, 2, 4, 8 and 16 check the OUT swing, the
        end by the comparator and a bound on the residual.
-     - own tests code_1 to code_16
+     - own test cap_array (every code); ``make codes`` (whole channel at
+       codes 1 to 16, outside CI)
    * - S3
      - A 0.5 mV booster offset sigma already gives about 0.36 % false
        timeouts at code 1, above the 0.1 % that would call for auto-zero.
@@ -163,11 +165,13 @@ eased for any of them.
        residual -0.14 nC) passed.
      - minor
      - The bound is 20 pC plus 3 % of the cathodic charge, and the anodic
-       phase must last 100 us +- 15 us. Code 1 stays in CI, codes 2 to 16
-       moved to ``make codes``, and a block test of the capacitor array
-       covers every code in CI.
+       phase must last 100 us +- 15 us. The whole-channel code runs are in
+       ``make codes``. In CI a block test of the capacitor array covers
+       every code, and the model on the transistor block runs must give
+       code 1 a width of 90 us to 110 us.
      - own tests code_check_known (the failing case, which the old bound
-       passed), code_check_balanced, code_1 and cap_array; ``make codes``
+       passed), code_check_balanced, cap_array and model_blocks; ``make
+       codes``
    * - R20
      - A long clock stop lets leakage move the integrator's record. If the
        comparator cleared the latch during the stop, the sequencer counted

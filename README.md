@@ -112,14 +112,13 @@ Single runs at one corner, measured in the same days on a shared machine:
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
 | channel bench, transistor cycle | each corner | 25 to 26 min (wall, in the CI at d547c8d) | extracted splitters |
-| own whole-channel test code_1 | tt | 17 min in CI (15.3 to 15.5 min on a quiet machine) | schematic, splitter bus wiring |
 | `make clock-stop-cathodic` (outside CI) | tt | about 18 min (wall, in the CI at d547c8d) | schematic, splitter bus wiring |
-| own power-up tests | tt | 5.3 min (VDD first), 4.8 min (VDDD first) | schematic, splitter bus wiring |
+| `make powerup` (outside CI) | tt | 4.8 min (VDD first), 4.2 min (VDDD first), in the CI at df036b5 | schematic, splitter bus wiring |
 | mismatch command | tt, one sample | 1.3 to 1.5 min (wall time of a sample in the 300-sample run) | extracted splitters |
 | split bench | tt | 1.1 min (N), 0.8 min (P) | extracted |
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
 | `make reset-in-gap` (outside CI) | tt | about 16 min (wall, quiet machine) | schematic, splitter bus wiring |
-| `make codes` (outside CI), one code | tt | 18.3 to 20.5 min | schematic, splitter bus wiring |
+| `make codes` (outside CI), one code | tt | 17.8 min (code 1, in the CI at df036b5) to 20.5 min | schematic, splitter bus wiring |
 | block runs of the channel bench (paths and comparator decks) | each corner | about 1.3 min beside the channel run | extracted splitters |
 | channel model, one cycle and the 5 Hz train | each corner | 0.1 s and 1.4 to 2.0 s | model |
 | sequencer bench | none | about 3 s | RTL in the model |
@@ -152,7 +151,8 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | Target | Runs |
 |---|---|
 | `make -j2 crossings` | trip, compliance, stability and channel benches at four crossings of the ranges |
-| `make codes` | the whole channel at codes 2, 4, 8 and 16 |
+| `make codes` | the whole channel at codes 1, 2, 4, 8 and 16 |
+| `make powerup` | the whole channel powered up with VDD first and with VDDD first |
 | `make mismatch-code1` | 300 samples of the mismatch command for the code-1 timeout rate |
 | `make clock-stop-cathodic` | the whole channel with CLK stopped for 20 us in mid-cathodic |
 | `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
