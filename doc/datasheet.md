@@ -73,7 +73,8 @@ from about VDD/2 - 0.79 V to VDD/2 + 0.75 V.
 
 RST_N must be held low for at least 50 us after VDD is in range, because the supply monitor
 ignores a reset during its power-on delay. Until VDDD is valid and RST_N has been applied, the
-monitor holds both DACs off, so the rails may come up in either order.
+monitor holds both DACs off, so the rails may come up in either order (`make powerup` at c406f86,
+schematic at tt, 0.0006 nC into the electrode with either rail first).
 
 ### Gate exposure
 
@@ -147,7 +148,7 @@ Further figures, each with its run:
 | Booster offset sigma | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
 | Code-1 anodic width, mean +- sigma | 99.2 +- 6.4 us | tt, 2.9 V, 300 samples | model from extracted block runs | `make mismatch-code1` at 5b86a59 |
 | Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | `make datasheet` at 0a74bcc |
-| Residual at codes 2, 4, 8 and 16 | +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at ff88728 |
+| Residual at codes 1, 2, 4, 8 and 16 | +0.0069, +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at c406f86 |
 
 The four crossings of the ranges (ss at 3.6 V and 0 C, ff at 2.9 V and 70 C, ss with bcs passives
 and ff with wcs passives) were run once by `make -j4 crossings` at commit 715f10d. The residual
