@@ -56,7 +56,7 @@ The figures below come from `signoff run` in clean-clone runs of `.ci/run`
 figures, in ngspice with the kit's models. The two splitter cores are
 simulated as their extracted layouts (capacitance only), every other block
 from its transistor schematic. Open items are listed in signoff/pending, which
-`make test` prints. No row of the specification is open, only the CI time.
+`make test` prints. No row of the specification is open.
 The crossings of the ranges, the 300 mismatch samples and the code runs are in
 doc/notes/crossings.md, doc/notes/code1-timeout-rate.md and
 doc/notes/code-runs.md.
