@@ -64,3 +64,18 @@ cathodic phase took 62 points a microsecond against 92. A longer timer switch (L
 0.45 um) made the discharge slower and cost more points (3,088 against 2,751 from 70 us to
 100 us), so it was not kept. chgtol 1e-13 at reltol 1e-4 stopped at the monitor's power-on trip
 (31.8 us) like reltol 1e-3.
+
+## Block decks of the mismatch and stability commands
+
+A mismatch sample's paths deck (tt, 2.9 V, extracted cores, one sample folder of the mismatch
+command) takes about 70 s for 1,195 points. The rail ramp and each enable edge take 150 to 180
+points, and the rest of the run takes five points a microsecond. With reltol 1e-3 and a 0.5 us
+step it took 39 s for 467 points. The steady currents stayed within 1e-5, and the edge charges
+moved by a few percent. Each change alone stopped with "timestep too small" at the first enable
+edge (node en), so the deck stays as it is.
+
+Each operating point of the booster stability deck fails direct Newton and is found by gmin or
+source stepping, at about 55 s each at ff_hot. With `gminsteps=10` the ff_hot run fell from 254 s
+to 95 s with the same phase margin, but the ss_cold run rose from 152 s to 195 s. When the deck
+took every node voltage of a converged operating point as a nodeset, direct Newton converged in 24
+iterations. No short list of nodesets came out of it, so the deck is unchanged.
