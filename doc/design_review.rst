@@ -234,9 +234,8 @@ eased for any of them.
        their faults CI took 196 CPU minutes, so the 20 us clock stop also
        moved out, to ``make clock-stop-cathodic``. The same benches and tests
        then took 191.4 and 208.2 CPU minutes on one machine and 179.5 on
-       another, so
-       the whole-channel code-1 test and the two power-up tests moved out as
-       well, to ``make codes`` and ``make powerup``. The clean-clone CI at
+       another, so the whole-channel code-1 test and the two power-up tests
+       moved out as well, to ``make codes`` and ``make powerup``. The clean-clone CI at
        4e8a017 then took 165.6 CPU minutes.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22

@@ -53,11 +53,11 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 
 The figures below come from `signoff run` in clean-clone runs of `.ci/run`
 (empty HOME) at commits d547c8d, 0bd31de, 89d4f9d, df036b5 and 4e8a017,
-which gave the same figures, in ngspice with the kit's models. The two splitter cores are
-simulated as their extracted layouts (capacitance only), every other block
-from its transistor schematic. Open items are listed in signoff/pending, which
-`make test` prints. No row of the specification is open.
-The crossings of the ranges, the 300 mismatch samples and the code runs are in
+which gave the same figures, in ngspice with the kit's models. The two
+splitter cores are simulated as their extracted layouts (capacitance only),
+every other block from its transistor schematic. Open items are listed in
+signoff/pending, which `make test` prints. No row of the specification is
+open. The crossings of the ranges, the 300 mismatch samples and the code runs are in
 doc/notes/crossings.md, doc/notes/code1-timeout-rate.md and
 doc/notes/code-runs.md.
 
@@ -102,9 +102,9 @@ idle 8-core machine), with 86 own tests passed and none failed. That is within
 the allowance of 200 CPU minutes. One content has measured differently from
 run to run and from machine to machine: the same benches and tests took 191.4
 (0bd31de) and 208.2 CPU minutes (89d4f9d) on one machine and 179.5 (df036b5)
-on another. For that reason the
-whole-channel test at code 1 (17.8 CPU minutes in that CI) and the two
-power-up tests (9.0) now run outside CI, by `make codes` and `make powerup`.
+on another. For that reason the whole-channel test at code 1 (17.8 CPU minutes
+in that CI) and the two power-up tests (9.0) now run outside CI, by `make
+codes` and `make powerup`.
 Earlier runs took 172.9 CPU minutes at 0527b99, before the model, the flow and
 their faults, and 209.7 at 278d265 with reset_in_gap still in CI.
 The figures below marked "in the CI at df036b5" were taken by `/usr/bin/time`

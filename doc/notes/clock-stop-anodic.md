@@ -42,15 +42,15 @@ anodic 98.56 us, cathodic 9.255 nC, BUSY low at the end.
 
 `make powerup` runs tests/powerup_vdd_first.sp and tests/powerup_vddd_first.sp: the same channel
 with one rail ramped in 100 us and the other 500 us later, RST_N held low and the clock started
-5 us before its release at 750 us. Each run passes when the electrode has taken less than 0.1 nC
-by the release and the monitor's ready bit is high at the end. Both left CI with the whole-channel
+5 us before its release at 750 us. Each run passes when the charge on the electrode stays below
+0.1 nC over the whole run and the monitor's ready bit is high at the end. Both left CI with the whole-channel
 test at code 1, after clean-clone CI runs of one content had taken 191.4 to 208.2 CPU minutes. In
 CI the supply monitor is still crossed from 0 V at every corner by the channel runs, whose rails
 ramp together, and the sequencer's clear by por_n without a clock by the Icarus bench.
 
 Last run, at commit c406f86, 8.4 CPU minutes for both (machine shared with `make codes`), PASS:
 
-| Rail first | Electrode charge by the release | Ready bit at the end |
+| Rail first | Largest electrode charge | Ready bit at the end |
 |---|---|---|
 | VDD | 0.00062 nC | 3.3 V (high) |
 | VDDD | 0.00062 nC | 3.3 V (high) |
