@@ -39,8 +39,9 @@ codes: rtl
 # doc/notes/clock-stop-anodic.md
 .PHONY: powerup
 powerup: rtl
-	bash tests/ngspice.sh tests/powerup_vdd_first.sp
-	bash tests/ngspice.sh tests/powerup_vddd_first.sp
+	@status=0; for deck in tests/powerup_vdd_first.sp tests/powerup_vddd_first.sp; do \
+	  bash tests/ngspice.sh $$deck || status=1; \
+	done; exit $$status
 
 signoff: rtl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
