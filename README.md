@@ -123,7 +123,7 @@ in the same days:
 | channel model, one cycle and the 5 Hz train | each corner | 0.1 s and 1.4 to 2.0 s | model |
 | sequencer bench | none | about 3 s | RTL in the model |
 | flow command | slow and fast Liberty | 3.4 min | routed sequencer |
-| `make codes` (outside CI), one code | tt | 15.5 to 16.9 min (three codes at once, at c406f86); code 1 took 17.8 min in the CI at df036b5 | schematic, splitter bus wiring |
+| `make codes` (outside CI), one code | tt | 16.4 to 17.8 min (four codes at once beside a channel run, at b0c6fd4); 15.5 to 16.9 min three at once at c406f86 | schematic, splitter bus wiring |
 | `make powerup` (outside CI) | tt | 8.4 min for both runs (at c406f86) | schematic, splitter bus wiring |
 | `make clock-stop-cathodic` (outside CI) | tt | about 18 min (wall, in the CI at d547c8d) | schematic, splitter bus wiring |
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |

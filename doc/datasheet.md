@@ -148,7 +148,7 @@ Further figures, each with its run:
 | Booster offset sigma | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
 | Code-1 anodic width, mean +- sigma | 99.2 +- 6.4 us | tt, 2.9 V, 300 samples | model from extracted block runs | `make mismatch-code1` at 5b86a59 |
 | Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | `make datasheet` at 0a74bcc |
-| Residual at codes 1, 2, 4, 8 and 16 | +0.0069, +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at c406f86 |
+| Residual at codes 1, 2, 4, 8 and 16 | +0.0069, +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at b0c6fd4 (same figures at c406f86) |
 
 The four crossings of the ranges (ss at 3.6 V and 0 C, ff at 2.9 V and 70 C, ss with bcs passives
 and ff with wcs passives) were run once by `make -j4 crossings` at commit 715f10d. The residual

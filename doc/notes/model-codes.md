@@ -5,7 +5,7 @@ Written by `make model-codes` (benches/model_codes.sh) from its last run, and co
 The channel model takes its parameters from the block runs of the output paths and the
 comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one
 cycle at each code. The transistor column is the whole channel at the same corner and trim,
-from the own test at code 1 and the runs of `make codes` (schematic splitters with the
+from the runs of `make codes` at codes 1 to 16 (schematic splitters with the
 extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores, the run of make datasheet), where
 their logs were present in build/. Codes without a transistor run are marked as not run.
 
@@ -43,4 +43,4 @@ their logs were present in build/. Codes without a transistor run are marked as 
 | 30 | -0.00704112 | 98.6058 | 1 | not run |
 | 31 | -0.0071334 | 98.6052 | 1 | -0.0115162 |
 
-Run: `make model-codes` on commit 466a8e8, finished 2026-12-23 22:49 UTC.
+Run: `make model-codes` on commit 787e548, finished 2026-12-24 06:50 UTC.
