@@ -236,7 +236,7 @@ eased for any of them.
        then took 191.4 and 208.2 CPU minutes on one machine and 179.5 on
        another, so the whole-channel code-1 test and the two power-up tests
        moved out as well, to ``make codes`` and ``make powerup``. The clean-clone CI at
-       4e8a017 then took 165.6 CPU minutes.
+       4e8a017 then took 165.6 CPU minutes, and at 8daf72e 156.7.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R22
      - Thirty samples cannot show a code-1 timeout rate of 0.1 %.

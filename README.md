@@ -52,8 +52,8 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 ## Results
 
 The figures below come from `signoff run` in clean-clone runs of `.ci/run`
-(empty HOME) at commits d547c8d, 0bd31de, 89d4f9d, df036b5 and 4e8a017,
-which gave the same figures, in ngspice with the kit's models. The two
+(empty HOME) at commits d547c8d, 0bd31de, 89d4f9d, df036b5, 4e8a017 and
+8daf72e, which gave the same figures, in ngspice with the kit's models. The two
 splitter cores are simulated as their extracted layouts (capacitance only),
 every other block from its transistor schematic. Open items are listed in
 signoff/pending, which `make test` prints. No row of the specification is
@@ -96,9 +96,10 @@ gigaohms.
 
 ## CPU time
 
-The last clean-clone `.ci/run`, at commit 4e8a017, took 165.6 CPU minutes
-(`/usr/bin/time`, user and system, 32.9 minutes of wall time on an otherwise
-idle 8-core machine), with 86 own tests passed and none failed. That is within
+The last clean-clone `.ci/run`, at commit 8daf72e, took 156.7 CPU minutes
+(`/usr/bin/time`, user and system, 31.4 minutes of wall time on an otherwise
+idle 8-core machine), with 86 own tests passed and none failed; the one
+before, at 4e8a017, took 165.6 CPU minutes. That is within
 the allowance of 200 CPU minutes. One content has measured differently from
 run to run and from machine to machine: the same benches and tests took 191.4
 (0bd31de) and 208.2 CPU minutes (89d4f9d) on one machine and 179.5 (df036b5)
