@@ -12,9 +12,11 @@ module cycle_tb;
   logic       por_n = 1'b0;
   logic       start = 1'b0;
   logic [4:0] code = 5'd0;
+  logic       insert_en = 1'b0;
   logic       fault, busy;
+  logic       held;
 
-  stim_channel u_channel (.clk, .rst_n, .start, .por_n, .code, .fault, .busy);
+  stim_channel u_channel (.clk, .rst_n, .start, .por_n, .code, .insert_en, .fault, .busy, .held);
 
   always #(CLOCK / 2) clk = ~clk;
 

@@ -9,8 +9,10 @@ module stim_channel #(
   input  logic       start,
   input  logic       por_n,  // supply monitor release, low holds the safe state
   input  logic [4:0] code,
+  input  logic       insert_en,
   output logic       fault,
-  output logic       busy
+  output logic       busy,
+  output logic       held
 );
 
   localparam int SINK   = 0;  // cathodic polarity, DAC_N
@@ -38,10 +40,13 @@ module stim_channel #(
   // SEQUENCER
   logic [4:0] code_q;
   logic       cathodic_on, anodic_set, anodic_stop, int_reset, heartbeat;
+  logic       window_above = 1'b0, window_below = 1'b0;
+  logic       mon_en, insert_p;
 
   sequencer u_sequencer (
-    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped,
-    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault, .heartbeat
+    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped, .insert_en, .above(window_above), .below(window_below),
+    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault, .heartbeat,
+    .mon_en, .insert_p, .held
   );
 
   // PARAMETERS

@@ -15,9 +15,11 @@ module train_tb;
   logic       por_n = 1'b0;
   logic       start = 1'b0;
   logic [4:0] code = 5'd31;
+  logic       insert_en = 1'b0;
   logic       fault, busy;
+  logic       held;
 
-  stim_channel #(.REFRESH_NS(0.0)) u_channel (.clk, .rst_n, .start, .por_n, .code, .fault, .busy);
+  stim_channel #(.REFRESH_NS(0.0)) u_channel (.clk, .rst_n, .start, .por_n, .code, .insert_en, .fault, .busy, .held);
 
   always #(CLOCK / 2) clk = ~clk;
 

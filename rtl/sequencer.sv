@@ -9,6 +9,9 @@ module sequencer (
   input  logic [4:0] code,
   input  logic       latch_q,
   input  logic       clock_stopped,
+  input  logic       insert_en,
+  input  logic       above,      // electrode monitor, ELEC above the window
+  input  logic       below,      // electrode monitor, ELEC below the window
   output logic [4:0] code_q,
   output logic       cathodic_on,
   output logic       anodic_set,
@@ -16,7 +19,10 @@ module sequencer (
   output logic       int_reset,
   output logic       busy,
   output logic       fault,
-  output logic       heartbeat  // CLK divided by 8, for the clock watchdog
+  output logic       heartbeat,  // CLK divided by 8, for the clock watchdog
+  output logic       mon_en,     // electrode monitor power
+  output logic       insert_p,   // source pulse of the hold stage
+  output logic       held        // last hold stage ended inside the window
 );
 
   // PHASE LENGTHS IN CLOCKS
@@ -183,6 +189,9 @@ module sequencer (
       anodic_stop <= 1'b0;
       int_release <= 1'b0;
       busy        <= 1'b0;
+      mon_en      <= 1'b0;
+      insert_p    <= 1'b0;
+      held        <= 1'b0;
     end else begin
       reset_sync  <= {reset_sync[0], rst_n};
       latch_sync  <= {latch_sync[0], latch_q};

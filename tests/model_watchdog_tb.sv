@@ -12,9 +12,11 @@ module model_watchdog_tb;
   logic       por_n = 1'b0;
   logic       start = 1'b0;
   logic [4:0] code = 5'd31;
+  logic       insert_en = 1'b0;
   logic       fault, busy;
+  logic       held;
 
-  stim_channel u_channel (.clk, .rst_n, .start, .por_n, .code, .fault, .busy);
+  stim_channel u_channel (.clk, .rst_n, .start, .por_n, .code, .insert_en, .fault, .busy, .held);
 
   bit clock_running = 1'b1;
   always #(CLOCK / 2) if (clock_running) clk = ~clk;
