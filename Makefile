@@ -121,9 +121,9 @@ mismatch-code1:
 # MODEL
 # The real-number model of the channel with its cycle and train testbenches, in Icarus
 .PHONY: model
-MODEL_SOURCES := model/stim_channel.sv rtl/sequencer.sv
+MODEL_SOURCES := model/figures.sv model/stim_channel.sv rtl/sequencer.sv
 
-model: build/model/cycle_tb.vvp build/model/train_tb.vvp
+model: build/model/cycle_tb.vvp build/model/train_tb.vvp build/model/hold_tb.vvp
 
 build/model/%_tb.vvp: model/%_tb.sv $(MODEL_SOURCES)
 	mkdir -p build/model

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The paths and comparator decks at the corner that signoff sets, run in the current
-# folder. Their figures go to figures.txt, the channel model's parameters.
+# The paths, comparator and electrode monitor decks at the corner that signoff sets, run
+# in the current folder. Their figures go to figures.txt, the channel model's parameters.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -8,7 +8,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 # operating point anywhere but in the comparator's offset sweep, which checks its own
 # points. stdbuf keeps ngspice's notes in order with its figures.
 status=0
-for part in paths comparator; do
+for part in paths comparator monitor; do
+  if [ ! -f "$root/benches/mismatch_$part.sp" ]; then
+    echo "$part block run failed, benches/mismatch_$part.sp is missing"
+    status=1
+    continue
+  fi
   bash "$root/benches/corner_deck.sh" "$root/benches/mismatch_$part.sp" "mismatch_$part.sp"
   timeout 1200 stdbuf -o0 -e0 ngspice -b "mismatch_$part.sp" > "mismatch_$part.log" 2>&1
   code=$?
@@ -24,4 +29,13 @@ for part in paths comparator; do
   fi
 done
 [ $status -eq 0 ] || exit 1
-cat mismatch_paths.log mismatch_comparator.log > figures.txt
+
+# The monitor prints its four edges once each
+for edge in above_on_mv above_off_mv below_on_mv below_off_mv; do
+  if [ "$(grep -c -E "^$edge = [-+0-9.eE]+\$" mismatch_monitor.log)" -ne 1 ]; then
+    echo "monitor block run gave no single $edge, see $PWD/mismatch_monitor.log"
+    status=1
+  fi
+done
+[ $status -eq 0 ] || exit 1
+cat mismatch_paths.log mismatch_comparator.log mismatch_monitor.log > figures.txt

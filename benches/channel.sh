@@ -32,14 +32,26 @@ fi
 grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' channel.log
 
 # MODEL
-for bench in cycle train; do
-  if ! vvp -n "$root/build/model/${bench}_tb.vvp" +figures=figures.txt > "model_$bench.log" 2>&1; then
-    echo "model $bench run failed, see $SIGNOFF_DIR/model_$bench.log"
+# The train runs twice, without and with insertion
+model_run() {
+  local log=$1
+  shift
+  if ! vvp -n "$@" +figures=figures.txt > "$log" 2>&1; then
+    echo "model run failed, see $SIGNOFF_DIR/$log"
     exit 1
   fi
-done
-python3 "$root/benches/model_error.py" channel.log model_cycle.log || exit 1
-grep -E '^offset_5hz_mv = [-+0-9.eE]+$' model_train.log || {
-  echo "model train run gave no offset_5hz_mv, see $SIGNOFF_DIR/model_train.log"
-  exit 1
 }
+
+printed() {
+  grep -E "^$1 = [-+0-9.eE]+\$" "$2" || {
+    echo "model train run gave no $1, see $SIGNOFF_DIR/$2"
+    exit 1
+  }
+}
+
+model_run model_cycle.log "$root/build/model/cycle_tb.vvp"
+model_run model_train.log "$root/build/model/train_tb.vvp"
+model_run model_hold.log "$root/build/model/train_tb.vvp" +insert_en=1
+python3 "$root/benches/model_error.py" channel.log model_cycle.log || exit 1
+printed offset_5hz_mv model_train.log
+printed hold_5hz_mv model_hold.log

@@ -15,6 +15,13 @@ module sequencer_channel_tb;
   localparam logic [3:0] WATCH    = 4'd7;
   localparam logic [3:0] DONE     = 4'd9;
 
+  // HOLD
+  localparam real     WINDOW_V = 12.0e-3;      // edges of tests/cases/figures_tt.txt
+  localparam realtime PULSE = 20.0 * CLOCK;
+  localparam realtime MONITOR_SETTLE = 12.0 * CLOCK;   // mon_en to the first capture
+  localparam realtime RECOVERY = 10.0 * CLOCK;         // pulse end to the next capture
+  localparam int      PULSE_LIMIT = 128;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       por_n = 1'b0;
@@ -97,6 +104,49 @@ module sequencer_channel_tb;
     code_at_release = u_channel.u_sequencer.code_q;
     if ($realtime - code_change_at < CLOCK) late_code_releases++;
   end
+
+
+  // HOLD RECORD
+  // Pulses of the HOLD stage: count, widths, gaps and the code at each
+  int      hold_sink, hold_source, wrong_widths, short_gaps, wrong_codes, mon_rises, releases_in_hold;
+  realtime mon_rise, mon_fall, pulse_rise, pulse_fall, first_pulse_at, held_rise, held_fall;
+  logic    held_at_mon_rise;
+
+  always @(posedge u_channel.mon_en) begin
+    mon_rise = $realtime;
+    mon_rises++;
+    #(CLOCK / 2) held_at_mon_rise = held;
+  end
+  always @(negedge u_channel.mon_en) mon_fall = $realtime;
+  always @(posedge held) held_rise = $realtime;
+  always @(negedge held) held_fall = $realtime;
+
+  task automatic pulse_begins(input bit sink);
+    if (sink) hold_sink++;
+    else hold_source++;
+    if (pulse_fall > 0.0 && $realtime - pulse_fall < RECOVERY + 2.0 * CLOCK - 1.0) short_gaps++;
+    if (first_pulse_at < 0.0) first_pulse_at = $realtime;
+    if (u_channel.u_sequencer.code_q !== 5'd2) wrong_codes++;
+    pulse_rise = $realtime;
+  endtask
+
+  task automatic pulse_ends();
+    if (!near($realtime - pulse_rise, PULSE, 1.0)) wrong_widths++;
+    pulse_fall = $realtime;
+  endtask
+
+  always @(posedge u_channel.insert_p) pulse_begins(1'b0);
+  always @(negedge u_channel.insert_p) pulse_ends();
+  always @(posedge u_channel.cathodic_on) if (u_channel.mon_en === 1'b1) pulse_begins(1'b1);
+  always @(negedge u_channel.cathodic_on) if (u_channel.mon_en === 1'b1) pulse_ends();
+  always @(negedge u_channel.u_sequencer.int_reset) if (u_channel.mon_en === 1'b1) releases_in_hold++;
+
+  task automatic clear_hold_records();
+    hold_sink = 0; hold_source = 0; wrong_widths = 0; short_gaps = 0; wrong_codes = 0;
+    mon_rises = 0; releases_in_hold = 0;
+    mon_rise = -1.0; mon_fall = -1.0; pulse_rise = -1.0; pulse_fall = -1.0; first_pulse_at = -1.0;
+    held_rise = -1.0; held_fall = -1.0;
+  endtask
 
   real q_start;
 
@@ -460,6 +510,245 @@ module sequencer_channel_tb;
     check("code_q never changed within one clock of a release", late_code_releases == 0);
   endtask
 
+  // HOLD STIMULUS
+  // A monitor that has not settled, or not recovered from a pulse's R_S drop, is played by
+  // forcing its outputs to the wrong reading until just before the capture that the
+  // sequencer may first trust.
+  bit unsettled_monitor = 1'b0, slow_recovery = 1'b0;
+
+  task automatic stale_monitor(input logic above, input realtime duration);
+    if (above) begin
+      force u_channel.window_above = 1'b1;
+      force u_channel.window_below = 1'b0;
+    end else begin
+      force u_channel.window_above = 1'b0;
+      force u_channel.window_below = 1'b1;
+    end
+    #(duration);
+    release u_channel.window_above;
+    release u_channel.window_below;
+    u_channel.update();
+  endtask
+
+  always @(posedge u_channel.mon_en) if (unsettled_monitor) stale_monitor(1'b1, MONITOR_SETTLE - 0.6 * CLOCK);
+  always @(negedge u_channel.insert_p) if (slow_recovery) stale_monitor(1'b1, RECOVERY - 0.6 * CLOCK);
+  always @(negedge u_channel.cathodic_on)
+    if (slow_recovery && u_channel.mon_en === 1'b1) stale_monitor(1'b0, RECOVERY - 0.6 * CLOCK);
+
+  // One pulse's step on C_H at code 2
+  function automatic real pulse_step(input int polarity);
+    return u_channel.electrode_current(polarity, 2) * PULSE * 1.0e-9 / u_channel.ch;
+  endfunction
+
+  task automatic set_electrode(input real volts);
+    u_channel.update();
+    u_channel.v_ch = volts;
+    u_channel.update();
+  endtask
+
+  task automatic set_insert(input logic value);
+    @(negedge clk);
+    insert_en = value;
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic wait_hold_end();
+    int i;
+    for (i = 0; i < 6000 && busy !== 1'b0; i++) @(posedge clk);
+    #(SETTLE);
+    u_channel.update();
+  endtask
+
+  task automatic hold_alone(input real start_v);
+    clear_records();
+    clear_hold_records();
+    set_electrode(start_v);
+    pulse_start(5'd0);
+    wait_hold_end();
+  endtask
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // A HOLD stage that ran to the window: pulses of one polarity, 20 clocks each at code 2,
+  // the first after the monitor's 12 clocks, each after 10 clocks of recovery, and no pulse
+  // more or fewer than the window needs.
+  task automatic check_held(input string name, input bit sink);
+    int  pulses = sink ? hold_sink : hold_source;
+    real rest = u_channel.v_elec;
+    real step = pulse_step(sink ? u_channel.SINK : u_channel.SOURCE);
+    check({name, ": pulses of one polarity, each 20 clocks at code 2"},
+          pulses > 0 && (sink ? hold_source : hold_sink) == 0 && wrong_widths == 0 && wrong_codes == 0
+          && (sink ? sink_pulses == pulses && source_pulses == 0 : source_pulses == pulses && sink_pulses == 0));
+    check({name, ": first pulse after the monitor's 12 clocks, 10 clocks of recovery after each"},
+          first_pulse_at - mon_rise >= MONITOR_SETTLE + 2.0 * CLOCK - 1.0 && short_gaps == 0);
+    check({name, ": ends inside the window after the last pulse it needs"},
+          magnitude(rest) < WINDOW_V && magnitude(rest) + step >= WINDOW_V
+          && (sink ? rest > 0.0 : rest < 0.0));
+    check({name, ": HELD low from the start of HOLD, high at its end"},
+          held_at_mon_rise === 1'b0 && held === 1'b1 && held_rise > first_pulse_at);
+    check({name, ": BUSY throughout, integrator reset closed, monitor off at the end, no FAULT"},
+          busy_rise > 0.0 && busy_fall > busy_rise && near(mon_fall, busy_fall, CLOCK)
+          && releases_in_hold == 0 && fault === 1'b0 && idle_channel());
+    $display("%s: %0d pulses, rest %.3f mV, HOLD %.1f us", name, pulses, rest * 1e3,
+             (busy_fall - busy_rise) / 1000.0);
+  endtask
+
+  // HOLD SCENARIOS
+  task automatic hold_scenarios();
+    real saved_ch;
+    realtime insert_fall, reset_at;
+    int pulses_then;
+
+    // POWER-UP
+    clear_records();
+    #(3 * CLOCK);
+    por_n = 1'b1;
+    #(5 * CLOCK);
+    @(negedge clk);
+    rst_n = 1'b1;
+    #(5 * CLOCK);
+
+    // INSERT_EN LOW
+    clear_records();
+    clear_hold_records();
+    set_electrode(-20.0e-3);
+    pulse_start(5'd0);
+    #(40 * CLOCK);
+    check("code 0 with INSERT_EN low: ignored, monitor off, no pulse",
+          busy_rise < 0.0 && mon_rises == 0 && sink_pulses == 0 && source_pulses == 0
+          && held === 1'b0 && idle_channel());
+    normal_cycle(5'd31);
+    check("INSERT_EN low: no HOLD after the cycle", mon_rises == 0 && held === 1'b0);
+
+    // ELEC BELOW THE WINDOW
+    set_insert(1'b1);
+    unsettled_monitor = 1'b1;
+    slow_recovery = 1'b1;
+    hold_alone(-20.0e-3);
+    check_held("HOLD from 20 mV below VREF", 1'b0);
+
+    // ELEC ABOVE THE WINDOW
+    hold_alone(15.0e-3);
+    check_held("HOLD from 15 mV above VREF", 1'b1);
+    unsettled_monitor = 1'b0;
+    slow_recovery = 1'b0;
+
+    // INSIDE THE WINDOW
+    hold_alone(5.0e-3);
+    check("HOLD inside the window: no pulse, HELD high after the first sample",
+          hold_sink == 0 && hold_source == 0 && held === 1'b1 && near(u_channel.v_elec, 5.0e-3, 1.0e-6)
+          && near(busy_fall - mon_rise, MONITOR_SETTLE, 3.0 * CLOCK) && idle_channel());
+
+    // HELD CLEARED BY RST_N
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk);
+    check("RST_N in IDLE: HELD cleared", held === 1'b0);
+    rst_n = 1'b1;
+    #(5 * CLOCK);
+
+    // BOTH OUTPUTS HIGH
+    clear_records();
+    clear_hold_records();
+    set_electrode(-20.0e-3);
+    force u_channel.window_above = 1'b1;
+    force u_channel.window_below = 1'b1;
+    pulse_start(5'd0);
+    wait_hold_end();
+    release u_channel.window_above;
+    release u_channel.window_below;
+    check("both monitor outputs high: no pulse, HELD low",
+          busy_rise > 0.0 && hold_sink == 0 && hold_source == 0 && sink_pulses == 0
+          && source_pulses == 0 && held === 1'b0 && fault === 1'b0 && idle_channel());
+
+    // REVERSAL
+    // On 4 nF one pulse is about 30 mV, so it carries ELEC across the 24 mV window
+    saved_ch = u_channel.ch;
+    u_channel.ch = 4.0e-9;
+    hold_alone(-14.0e-3);
+    check("reversal: one source pulse jumps the window, HOLD ends with HELD low",
+          hold_source == 1 && hold_sink == 0 && u_channel.v_elec > WINDOW_V && held === 1'b0
+          && fault === 1'b0 && idle_channel());
+    u_channel.ch = saved_ch;
+    set_electrode(0.0);
+
+    // 128 PULSES
+    hold_alone(-100.0e-3);
+    check("128 pulses without reaching the window: HOLD ends with HELD low, no FAULT",
+          hold_source == PULSE_LIMIT && hold_sink == 0 && wrong_widths == 0 && short_gaps == 0
+          && u_channel.v_elec < -WINDOW_V && held === 1'b0 && fault === 1'b0 && idle_channel());
+    set_electrode(0.0);
+
+    // INSERT_EN FALLING IN HOLD
+    clear_records();
+    clear_hold_records();
+    set_electrode(-50.0e-3);
+    pulse_start(5'd0);
+    wait (hold_source + hold_sink == 3);
+    @(negedge clk);
+    insert_en = 1'b0;
+    insert_fall = $realtime;
+    pulses_then = hold_source;
+    wait_hold_end();
+    check("INSERT_EN falling in HOLD: ends at the next sample with HELD low",
+          hold_source == pulses_then && busy_fall - insert_fall <= PULSE + RECOVERY + 4.0 * CLOCK
+          && held === 1'b0 && idle_channel());
+    set_insert(1'b1);
+
+    // RST_N IN HOLD
+    clear_records();
+    clear_hold_records();
+    set_electrode(-50.0e-3);
+    pulse_start(5'd0);
+    wait (hold_source + hold_sink == 2);
+    repeat (5) @(negedge clk);
+    rst_n = 1'b0;
+    reset_at = $realtime;
+    repeat (4) @(negedge clk);
+    check("RST_N in HOLD: pulse, monitor and BUSY off within 3 clocks, HELD low",
+          pulse_fall > reset_at && pulse_fall - reset_at <= 3.0 * CLOCK && mon_fall > reset_at
+          && mon_fall - reset_at <= 3.0 * CLOCK && busy === 1'b0 && held === 1'b0 && fault === 1'b0
+          && u_channel.i_elec == 0.0);
+    rst_n = 1'b1;
+    #(5 * CLOCK);
+    check("RST_N in HOLD: idle, no pulse afterwards", hold_source == 2 && idle_channel());
+
+    // CLOCK STOPPED IN HOLD
+    // The integrator reset stays closed, so the watchdog flag and FAULT stay low
+    clear_records();
+    clear_hold_records();
+    set_electrode(-16.0e-3);
+    pulse_start(5'd0);
+    wait (hold_source + hold_sink == 2);
+    repeat (5) @(negedge clk);
+    stop_clock(20.0 * CLOCK);
+    wait_hold_end();
+    check("clock stop in HOLD: source DAC off within 10 us of the last edge",
+          dac_off_at > stop_edge && dac_off_at - stop_edge <= 10.0 * CLOCK);
+    check("clock stop in HOLD: HOLD finishes inside the window with HELD high, no FAULT",
+          magnitude(u_channel.v_elec) < WINDOW_V && held === 1'b1 && fault === 1'b0
+          && stop_flag_at < 0.0 && idle_channel());
+
+    // CYCLE, THEN HOLD
+    clear_records();
+    clear_hold_records();
+    set_electrode(-14.0e-3);
+    pulse_start(5'd31);
+    wait_hold_end();
+    check("cycle with INSERT_EN high: one cathodic and one anodic phase, ended by the comparator",
+          near(sink_ns, 100.0 * CLOCK, 1.0) && comparator_ends == 1 && stop_pulses == 0
+          && releases == 1 && set_pulses == 1);
+    check("cycle with INSERT_EN high: HELD cleared at START, HOLD follows DONE with the reset closed",
+          held_fall >= busy_rise && held_fall < mon_rise && mon_rise > close_at && releases_in_hold == 0
+          && hold_source > 0 && hold_sink == 0);
+    check("cycle with INSERT_EN high: BUSY to the end of HOLD, HELD high, no FAULT",
+          busy_fall > pulse_fall && near(mon_fall, busy_fall, CLOCK) && held === 1'b1
+          && fault === 1'b0 && magnitude(u_channel.v_elec) < WINDOW_V && idle_channel());
+    set_insert(1'b0);
+  endtask
+
   // TIMEOUT SCENARIOS
   // Run with figures whose comparator never trips
   task automatic timeout_cycle(input string name, input logic [4:0] level, input bit reset);
@@ -499,6 +788,18 @@ module sequencer_channel_tb;
     check("timeout: FAULT cleared by the next START", fault === 1'b0);
     wait_idle();
     timeout_cycle("timeout with RST_N in ANODIC", 5'd31, 1'b1);
+
+    // FAULT THROUGH HOLD
+    set_insert(1'b1);
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd16);
+    wait (u_channel.mon_en === 1'b1);
+    check("timeout with INSERT_EN high: FAULT raised before HOLD", fault === 1'b1);
+    wait_hold_end();
+    check("timeout with INSERT_EN high: FAULT still high after HOLD", fault === 1'b1
+          && mon_rises == 1 && idle_channel());
+    set_insert(1'b0);
   endtask
 
   initial begin
@@ -506,6 +807,7 @@ module sequencer_channel_tb;
     if (!$value$plusargs("scenarios=%s", scenarios)) scenarios = "cycle";
     if (scenarios == "cycle") cycle_scenarios();
     else if (scenarios == "timeout") timeout_scenarios();
+    else if (scenarios == "hold") hold_scenarios();
     else check({"known scenarios ", scenarios}, 1'b0);
     finish();
   end

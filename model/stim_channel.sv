@@ -1,7 +1,9 @@
 // Real-number model of the stimulator channel around its own sequencer.
 `timescale 1ns / 1ps
 
-module stim_channel #(
+module stim_channel
+  import figures::*;
+#(
   parameter real REFRESH_NS = 100.0  // step of the visible analog state, 0 for none
 ) (
   input  logic       clk,
@@ -17,6 +19,52 @@ module stim_channel #(
 
   localparam int SINK   = 0;  // cathodic polarity, DAC_N
   localparam int SOURCE = 1;  // anodic polarity, DAC_P
+
+  // PARAMETERS
+  // Each code-dependent figure is a straight line through its values at codes 1 and 31.
+  real dac_1[2], dac_31[2];          // DAC current
+  real share[2];                     // tap share of the DAC current
+  real offset_current[2];            // booster offset as a fixed current into the tap
+  real booster_1[2], booster_31[2];  // booster offset voltage
+  real edge_tap_on_1[2], edge_tap_on_31[2];
+  real edge_elec_on_1[2], edge_elec_on_31[2];
+  real edge_tap_off_1[2], edge_tap_off_31[2];
+  real edge_elec_off_1[2], edge_elec_off_31[2];
+  real cap_1, cap_31;
+  real injection_1, injection_31;
+  real comparator_offset, comparator_delay;
+  real above_on, above_off, below_on, below_off;  // V from VREF, positive on the edge's own side
+  bit  monitor_given = 1'b0;
+  real rs, ch, rf;
+  bit  loaded = 1'b0;
+
+  function automatic real through_codes(input real at_1, input real at_31, input int level);
+    return at_1 + (at_31 - at_1) * (level - 1) / 30.0;
+  endfunction
+
+  function automatic real dac_current(input int polarity, input int level);
+    return through_codes(dac_1[polarity], dac_31[polarity], level);
+  endfunction
+
+  function automatic real tap_current(input int polarity, input int level);
+    return share[polarity] * dac_current(polarity, level) + offset_current[polarity];
+  endfunction
+
+  function automatic real electrode_current(input int polarity, input int level);
+    return dac_current(polarity, level) - tap_current(polarity, level);
+  endfunction
+
+  function automatic real tap_share(input int polarity, input int level);
+    return tap_current(polarity, level) / dac_current(polarity, level);
+  endfunction
+
+  function automatic real booster_offset(input int polarity, input int level);
+    return through_codes(booster_1[polarity], booster_31[polarity], level);
+  endfunction
+
+  function automatic real capacitance(input int level);
+    return through_codes(cap_1, cap_31, level);
+  endfunction
 
   // The clock watchdog's own block test (tests/clock_watchdog_tt.sp, tt) turns the enables off
   // 8.08 us after the last heartbeat edge with the heartbeat stopped low and 8.09 us with it
@@ -49,196 +97,11 @@ module stim_channel #(
     .mon_en, .insert_p, .held
   );
 
-  // PARAMETERS
-  // Each code-dependent figure is a straight line through its values at codes 1 and 31.
-  real dac_1[2], dac_31[2];          // DAC current
-  real share[2];                     // tap share of the DAC current
-  real offset_current[2];            // booster offset as a fixed current into the tap
-  real booster_1[2], booster_31[2];  // booster offset voltage
-  real edge_tap_on_1[2], edge_tap_on_31[2];
-  real edge_elec_on_1[2], edge_elec_on_31[2];
-  real edge_tap_off_1[2], edge_tap_off_31[2];
-  real edge_elec_off_1[2], edge_elec_off_31[2];
-  real cap_1, cap_31;
-  real injection_1, injection_31;
-  real comparator_offset, comparator_delay;
-  real rs, ch, rf;
-  bit  loaded = 1'b0;
-
-  function automatic real through_codes(input real at_1, input real at_31, input int level);
-    return at_1 + (at_31 - at_1) * (level - 1) / 30.0;
-  endfunction
-
-  function automatic real dac_current(input int polarity, input int level);
-    return through_codes(dac_1[polarity], dac_31[polarity], level);
-  endfunction
-
-  function automatic real tap_current(input int polarity, input int level);
-    return share[polarity] * dac_current(polarity, level) + offset_current[polarity];
-  endfunction
-
-  function automatic real electrode_current(input int polarity, input int level);
-    return dac_current(polarity, level) - tap_current(polarity, level);
-  endfunction
-
-  function automatic real tap_share(input int polarity, input int level);
-    return tap_current(polarity, level) / dac_current(polarity, level);
-  endfunction
-
-  function automatic real booster_offset(input int polarity, input int level);
-    return through_codes(booster_1[polarity], booster_31[polarity], level);
-  endfunction
-
-  function automatic real capacitance(input int level);
-    return through_codes(cap_1, cap_31, level);
-  endfunction
-
   // FIGURE FILE
-  // Lines of the form "name = value" are figures and every other line is ignored, as in the
-  // charge balance of the mismatch command.
-  string PATH_FIGURES[15] = '{
-    "tap_n", "elec_n", "tap_p", "elec_p", "offset_n", "offset_p", "cap",
-    "edge_tap_n_on", "edge_elec_n_on", "edge_tap_n_off", "edge_elec_n_off",
-    "edge_tap_p_on", "edge_elec_p_on", "edge_tap_p_off", "edge_elec_p_off"
-  };
-
-  string figure_names[$];
-  real   figure_values[$];
-
-  function automatic bit is_space(input byte character);
-    // Icarus reads "\r" as a plain r, so every character is given by its code
-    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
-  endfunction
-
-  function automatic bit is_digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  function automatic string trimmed(input string text);
-    int first = 0;
-    int last  = text.len() - 1;
-    while (first <= last && is_space(text[first])) first++;
-    while (last >= first && is_space(text[last])) last--;
-    if (first > last) return "";
-    return text.substr(first, last);
-  endfunction
-
-  function automatic string lowered(input string text);
-    string result = text;
-    for (int i = 0; i < result.len(); i++)
-      if (result[i] >= "A" && result[i] <= "Z") result[i] = result[i] + 8'd32;
-    return result;
-  endfunction
-
-  // Position of " = " in a figure line, or -1 for any other line
-  function automatic int figure_split(input string line);
-    int i = 0;
-    if (line.len() == 0 || line[0] < "a" || line[0] > "z") return -1;
-    while (i < line.len() && ((line[i] >= "a" && line[i] <= "z") || is_digit(line[i])
-                              || line[i] == "_"))
-      i++;
-    if (i + 3 >= line.len() || line.substr(i, i + 2) != " = ") return -1;
-    for (int j = i + 3; j < line.len(); j++)
-      if (is_space(line[j])) return -1;
-    return i;
-  endfunction
-
-  // Decimal number with optional sign, fraction and exponent
-  function automatic bit is_number(input string text);
-    int i = 0;
-    int digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-    end
-    if (digits == 0) return 0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      digits = 0;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-      if (digits == 0) return 0;
-    end
-    return i == text.len();
-  endfunction
-
-  function automatic bit is_not_finite_word(input string text);
-    string word = lowered(text);
-    if (word.len() > 0 && (word[0] == "+" || word[0] == "-")) word = word.substr(1, word.len() - 1);
-    return word == "nan" || word == "inf" || word == "infinity";
-  endfunction
-
-  function automatic int figure_index(input string name);
-    foreach (figure_names[i])
-      if (figure_names[i] == name) return i;
-    return -1;
-  endfunction
-
-  function automatic bit given(input string name);
-    return figure_index(name) >= 0;
-  endfunction
-
-  function automatic real figure(input string name);
-    int index = figure_index(name);
-    if (index < 0) $fatal(1, "figures: missing %s", name);
-    return figure_values[index];
-  endfunction
-
-  function automatic real positive_figure(input string name);
-    real value = figure(name);
-    if (value <= 0.0) $fatal(1, "figures: %s is not positive: %g", name, value);
-    return value;
-  endfunction
-
-  task automatic read_figures(input string path);
-    int    file;
-    string line, name, text;
-    int    split;
-    real   value;
-    figure_names.delete();
-    figure_values.delete();
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "figures: cannot open %s", path);
-    while ($fgets(line, file)) begin
-      line = trimmed(line);
-      split = figure_split(line);
-      if (split < 0) continue;
-      name = line.substr(0, split - 1);
-      text = line.substr(split + 3, line.len() - 1);
-      if (is_not_finite_word(text)) $fatal(1, "figures: %s is not finite: %s", name, text);
-      if (!is_number(text)) $fatal(1, "figures: %s is not a number: %s", name, text);
-      void'($sscanf(text, "%g", value));
-      if (value != value || value > 1.0e308 || value < -1.0e308)
-        $fatal(1, "figures: %s is not finite: %s", name, text);
-      if (given(name)) $fatal(1, "figures: %s is given twice", name);
-      figure_names.push_back(name);
-      figure_values.push_back(value);
-    end
-    $fclose(file);
-  endtask
-
   task automatic load_figures(input string path);
-    string missing = "";
     string side;
-    string needed[$];
-    read_figures(path);
-
-    // PRESENCE
-    for (int pass = 0; pass < 2; pass++) begin
-      string level = pass == 0 ? "31" : "1";
-      foreach (PATH_FIGURES[i]) needed.push_back({PATH_FIGURES[i], "_", level});
-    end
-    needed.push_back("comparator_offset");
-    needed.push_back("comparator_delay");
-    if (given("injection_31") || given("injection_1")) begin
-      needed.push_back("injection_31");
-      needed.push_back("injection_1");
-    end
-    foreach (needed[i])
-      if (!given(needed[i])) missing = {missing, missing == "" ? "" : ", ", needed[i]};
-    if (missing != "") $fatal(1, "figures: missing %s", missing);
+    read(path);
+    check_presence();
 
     // DAC AND SPLIT
     for (int polarity = 0; polarity < 2; polarity++) begin
@@ -275,6 +138,15 @@ module stim_channel #(
     comparator_delay  = figure("comparator_delay");
     if (comparator_delay < 0.0) $fatal(1, "figures: comparator_delay is negative: %g", comparator_delay);
 
+    // ELECTRODE MONITOR
+    monitor_given = given("above_on_mv");
+    if (monitor_given) begin
+      above_on  = figure("above_on_mv") * 1e-3;
+      above_off = figure("above_off_mv") * 1e-3;
+      below_on  = figure("below_on_mv") * 1e-3;
+      below_off = figure("below_off_mv") * 1e-3;
+    end
+
     // ELECTRODE
     rs = given("rs") ? positive_figure("rs") : RS_DEFAULT;
     ch = given("ch") ? positive_figure("ch") : CH_DEFAULT;
@@ -284,13 +156,14 @@ module stim_channel #(
 
   // ENABLES AND SAFE STATE
   // Both DAC enables pass through the clock watchdog, which leaves the latch set, so the anodic
-  // phase resumes with the clock.
+  // phase resumes with the clock. The source pulses of HOLD join the latch output in the same
+  // gate and never pass through the latch.
   logic watchdog_stop = 1'b0;
   logic comparator_trip = 1'b0;
   logic sink_enable, source_enable, integrator_reset;
 
   assign sink_enable      = por_n === 1'b1 && cathodic_on === 1'b1 && !watchdog_stop;
-  assign source_enable    = por_n === 1'b1 && latch_q && !watchdog_stop;
+  assign source_enable    = por_n === 1'b1 && (latch_q || insert_p === 1'b1) && !watchdog_stop;
   assign integrator_reset = por_n !== 1'b1 || int_reset !== 1'b0;
 
   // LATCH
@@ -407,6 +280,25 @@ module stim_channel #(
     v_int = record_open && level > 0 ? q_int / capacitance(level) : 0.0;
     v_elec = v_ch + rs * i_elec;
     compare();
+    monitor();
+  endtask
+
+  // ELECTRODE MONITOR
+  // A window comparator on ELEC less VREF, with each output switching at its on edge and
+  // returning at its off edge. Where an off edge lies beyond its on edge (no hysteresis, read
+  // a sweep step apart) the on edge alone decides, so the output cannot chatter.
+  task automatic monitor();
+    if (mon_en !== 1'b1) begin
+      window_above = 1'b0;
+      window_below = 1'b0;
+      return;
+    end
+    if (!monitor_given)
+      $fatal(1, "figures: missing above_on_mv, above_off_mv, below_on_mv, below_off_mv (HOLD runs the monitor)");
+    if (v_elec >= above_on) window_above = 1'b1;
+    else if (v_elec < above_off) window_above = 1'b0;
+    if (v_elec <= -below_on) window_below = 1'b1;
+    else if (v_elec > -below_off) window_below = 1'b0;
   endtask
 
   // COMPARATOR TIMING
@@ -423,7 +315,7 @@ module stim_channel #(
     realtime crossing_next = -1.0;
     if (record_open && level > 0) below_next = q_int <= capacitance(level) * comparator_offset;
     else below_next = comparator_offset > 0.0;
-    if (!below_next && record_rate < 0.0 && level > 0)
+    if (!below_next && record_open && record_rate < 0.0 && level > 0)
       crossing_next = $realtime
                       + (q_int - capacitance(level) * comparator_offset) / -record_rate * 1.0e9;
     if (crossing_next != crossing_at) begin
@@ -476,7 +368,10 @@ module stim_channel #(
   end
 
   // EVENTS
-  always @(sink_enable, source_enable, integrator_reset, code_q) update();
+  always @(sink_enable, source_enable, integrator_reset, code_q, mon_en) update();
+
+  // The monitor's outputs are brought up to date half a clock before each capture
+  always @(negedge clk) if (mon_en === 1'b1) update();
 
   // A step of 0 leaves the state to the events alone
   initial if (REFRESH_NS > 0.0) forever #(REFRESH_NS) update();

@@ -10,11 +10,21 @@ CASES_DIR = ROOT / "tests/cases"
 BASE = CASES_DIR / "model_equal.txt"
 CYCLE = ROOT / "build/model/cycle_tb.vvp"
 TRAIN = ROOT / "build/model/train_tb.vvp"
+HOLD = ROOT / "build/model/hold_tb.vvp"
 RUNS = ROOT / "build/tests/model"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CATHODIC_S = 100e-6
 PERIOD_S = 0.2
 NO_LEAK = ["rf = 1e30"]  # R_F taken out, so the cycle meets its closed form exactly
+# A pulse of the equal-share case: 6 uA at code 2, 131/132 of it at the electrode for 20 us,
+# 119.09 pC and 0.595 mV on 200 nF
+PULSE_C = 6e-6 * 131 / 132 * 20e-6
+STEP_MV = PULSE_C / 200e-9 * 1e3
+
+
+def window(above_on=12, above_off=12, below_on=12, below_off=12):
+    return [f"above_on_mv = {above_on}", f"above_off_mv = {above_off}",
+            f"below_on_mv = {below_on}", f"below_off_mv = {below_off}"]
 
 
 def base_lines():
@@ -313,6 +323,109 @@ def no_figure_file():
     return CYCLE, base_lines(), ["+figures=/nonexistent/figures.txt"], "cannot open"
 
 
+# HOLD
+# A HOLD stage alone from a start voltage. Pulses go on until the electrode is back inside
+# the window, so n = ceil(distance to the edge / step).
+def hold_stage(start_mv, sink, source, rest_mv, held=1, lines=None, step_mv=STEP_MV):
+    lines = lines or base_lines() + NO_LEAK + window()
+    pulses = sink + source
+    expected = {"sink_pulses": (sink, 0), "source_pulses": (source, 0),
+                "rest_mv": (rest_mv, 1e-4), "held": (held, 0), "fault": (0, 0)}
+    if pulses:
+        expected["charge_pc"] = ((source - sink) * PULSE_C * 1e12, 1e-3 * pulses)
+    return HOLD, lines, [f"+start_mv={start_mv}"], expected
+
+
+def hold_pulse_charge():
+    return hold_stage(-12.5, 0, 1, -12.5 + STEP_MV)
+
+
+def hold_pulse_count():
+    # 8 mV below the edge takes 14 source pulses
+    return hold_stage(-20, 0, 14, -20 + 14 * STEP_MV)
+
+
+def hold_sink_pulses():
+    # 3 mV above the edge takes 6 sink pulses
+    return hold_stage(15, 6, 0, 15 - 6 * STEP_MV)
+
+
+def hold_inside():
+    return hold_stage(5, 0, 0, 5)
+
+
+def hold_lower_edge():
+    # edges 8 mV above and 16 mV below VREF: 4 mV below the lower edge takes 7 pulses
+    return hold_stage(-20, 0, 7, -20 + 7 * STEP_MV,
+                      lines=base_lines() + NO_LEAK + window(8, 8, 16, 16))
+
+
+def hold_upper_edge():
+    return hold_stage(10, 4, 0, 10 - 4 * STEP_MV,
+                      lines=base_lines() + NO_LEAK + window(8, 8, 16, 16))
+
+
+def hold_both_high():
+    # edges that overlap by 5 mV on either side of VREF raise both outputs: no pulse, HELD low
+    return hold_stage(0, 0, 0, 0, held=0, lines=base_lines() + NO_LEAK + window(-5, -5, -5, -5))
+
+
+def hold_reversal():
+    # on 4 nF one pulse is 29.8 mV and jumps the 24 mV window from 14 mV below VREF
+    step = PULSE_C / 4e-9 * 1e3
+    return hold_stage(-14, 0, 1, -14 + step, held=0,
+                      lines=base_lines() + NO_LEAK + window() + ["ch = 4e-9"])
+
+
+def hold_pulse_limit():
+    # on 2 uF a pulse is 0.06 mV, so 18 mV needs 303 pulses and HOLD stops at 128
+    step = PULSE_C / 2e-6 * 1e3
+    return hold_stage(-30, 0, 128, -30 + 128 * step, held=0,
+                      lines=base_lines() + NO_LEAK + window() + ["ch = 2e-6"])
+
+
+def train_hold_closed_form():
+    # Without insertion the equal-share case settles at -13.4 mV. With edges at 8 mV each
+    # cycle moves the electrode by q / C_H plus the R_F discharge at about -7.7 mV, -0.057 mV
+    # in all, so the farthest rest voltage lies within one such step inside the edge, and a
+    # block of 100 cycles needs about 100 x 0.057 / 0.595 = 9.6 pulses.
+    lines = base_lines() + window(8, 8, 8, 8)
+    residual, _ = balance(figures_of(lines))
+    decay = 1 - math.exp(-PERIOD_S / (100e6 * 200e-9))
+    drift_mv = -residual / 200e-9 * 1e3 - 7.7 * decay
+    pulses = 100 * drift_mv / STEP_MV
+    return TRAIN, lines, ["+insert_en=1"], {
+        "hold_5hz_mv": (-8 + drift_mv / 2, drift_mv / 2),
+        "pulses": (pulses, 1.5), "held_low": (0, 0)}
+
+
+def train_hold_inside():
+    # a steady offset of -13.4 mV inside edges of 20 mV: no pulse, the figure without insertion
+    lines = base_lines() + window(20, 20, 20, 20)
+    residual, _ = balance(figures_of(lines))
+    steady = residual / 200e-9 / (1 - math.exp(-PERIOD_S / (100e6 * 200e-9)))
+    return TRAIN, lines, ["+insert_en=1"], {"hold_5hz_mv": (steady * 1e3, abs(steady) * 1e3 * 0.01),
+                                            "pulses": (0, 0)}
+
+
+def hold_missing_monitor():
+    return HOLD, base_lines(), ["+start_mv=-20"], "missing above_on_mv"
+
+
+def train_hold_missing_monitor():
+    return TRAIN, base_lines(), ["+insert_en=1"], "missing above_on_mv"
+
+
+def partial_monitor():
+    # three of the four edges stop even a cycle without HOLD
+    return CYCLE, base_lines() + window()[:3], [], "missing below_off_mv"
+
+
+def garbled_monitor():
+    return HOLD, base_lines() + window(above_on="1.2.e1"), ["+start_mv=-20"], \
+        "above_on_mv is not a number"
+
+
 CASES = {case.__name__: case for case in (
     equal_shares, offset_swapped, p_share_double, n_share_double, edge_cathodic,
     edge_anodic_turn_on, edge_anodic_tap, edge_anodic_off, injection, code16_fit,
@@ -320,14 +433,17 @@ CASES = {case.__name__: case for case in (
     nominal_code1_agrees, sample_code1_agrees, missing_figure, missing_injection_pair,
     empty_value, garbled_value, not_a_number, infinite_value, repeated_figure, path_off,
     capacitance_negative, electrode_zero, train_garbled, no_figure_file, latch_never_set,
-    cycle_trace, train_trace)}
+    cycle_trace, train_trace, hold_pulse_charge, hold_pulse_count, hold_sink_pulses,
+    hold_inside, hold_lower_edge, hold_upper_edge, hold_both_high, hold_reversal,
+    hold_pulse_limit, train_hold_closed_form, train_hold_inside, hold_missing_monitor,
+    train_hold_missing_monitor, partial_monitor, garbled_monitor)}
 CURRENT = ""
 
 
 def main(name):
     global CURRENT
     CURRENT = name
-    for bench in (CYCLE, TRAIN):
+    for bench in (CYCLE, TRAIN, HOLD):
         if not bench.exists():
             print(f"FAIL {name}: {bench.relative_to(ROOT)} is not built (make model)")
             return 1
@@ -335,7 +451,8 @@ def main(name):
     status, figures, output = run(bench, lines, *arguments)
     if isinstance(expected, str):
         if status != 0 and expected in output and "residual_nc" not in figures \
-                and "offset_5hz_mv" not in figures:
+                and "offset_5hz_mv" not in figures and "hold_5hz_mv" not in figures \
+                and "rest_mv" not in figures:
             print(f"PASS {name}: stops with '{expected}'")
             return 0
         print(f"FAIL {name}: status {status}, output {output.strip()!r}")

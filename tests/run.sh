@@ -95,7 +95,22 @@ tests=(
   "model_latch_never_set|python3 tests/model_test.py latch_never_set"
   "model_cycle_trace|python3 tests/model_test.py cycle_trace"
   "model_train_trace|python3 tests/model_test.py train_trace"
-  "model_watchdog|iverilog -g2012 -o build/tests/model_watchdog.vvp tests/model_watchdog_tb.sv model/stim_channel.sv rtl/sequencer.sv && vvp -n build/tests/model_watchdog.vvp +figures=tests/cases/model_equal_no_leak.txt"
+  "model_watchdog|iverilog -g2012 -o build/tests/model_watchdog.vvp tests/model_watchdog_tb.sv model/figures.sv model/stim_channel.sv rtl/sequencer.sv && vvp -n build/tests/model_watchdog.vvp +figures=tests/cases/model_equal_no_leak.txt"
+  "model_hold_pulse_charge|python3 tests/model_test.py hold_pulse_charge"
+  "model_hold_pulse_count|python3 tests/model_test.py hold_pulse_count"
+  "model_hold_sink_pulses|python3 tests/model_test.py hold_sink_pulses"
+  "model_hold_inside|python3 tests/model_test.py hold_inside"
+  "model_hold_lower_edge|python3 tests/model_test.py hold_lower_edge"
+  "model_hold_upper_edge|python3 tests/model_test.py hold_upper_edge"
+  "model_hold_both_high|python3 tests/model_test.py hold_both_high"
+  "model_hold_reversal|python3 tests/model_test.py hold_reversal"
+  "model_hold_pulse_limit|python3 tests/model_test.py hold_pulse_limit"
+  "model_train_hold_closed_form|python3 tests/model_test.py train_hold_closed_form"
+  "model_train_hold_inside|python3 tests/model_test.py train_hold_inside"
+  "model_hold_missing_monitor|python3 tests/model_test.py hold_missing_monitor"
+  "model_train_hold_missing_monitor|python3 tests/model_test.py train_hold_missing_monitor"
+  "model_partial_monitor|python3 tests/model_test.py partial_monitor"
+  "model_garbled_monitor|python3 tests/model_test.py garbled_monitor"
 )
 
 run_one() {

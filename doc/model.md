@@ -1,6 +1,6 @@
 # Channel model
 
-The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs of the mismatch command (the paths deck and the comparator deck) at the corner in question, and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
+The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs of the mismatch command (the paths deck, the comparator deck and the electrode monitor deck) at the corner in question, and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
 
 ## Equations
 
@@ -15,11 +15,27 @@ Each code-dependent figure is a straight line through its values at codes 1 and 
 
 With equal shares and no edges the residual of a cycle reduces to the comparator terms of the charge balance, -(I_el / I_tap) C V_os + I_el,P t_d, plus the leakage through R_F during the cycle (about +0.05 pC at full scale).
 
-The latch is reset-dominant. anodic_set sets it, and the comparator, anodic_stop and the supply monitor (por_n low) clear it. por_n low also turns both DACs off and closes the integrator reset. The clock watchdog turns both DACs off 8.09 us after the last heartbeat edge and leaves the latch set, so the anodic phase resumes with the next heartbeat edge. Its flag (clock_stopped) is set by the stop and held clear while the integrator reset is closed. The 8.09 us is the later of the two trip times in the watchdog's own block test at tt (8.08 us with the heartbeat stopped low, 8.09 us stopped high) and is the only value in the model not read from the figure file.
+With INSERT_EN high the sequencer adds its HOLD stage (see Hold stage below).
+
+The latch is reset-dominant. anodic_set sets it, and the comparator, anodic_stop and the supply monitor (por_n low) clear it. por_n low also turns both DACs off and closes the integrator reset. The source pulses of HOLD (insert_p) join the latch output ahead of the watchdog's gate, so the source DAC is on while por_n is high, the latch is set or insert_p is high, and the watchdog has not stopped. The clock watchdog turns both DACs off 8.09 us after the last heartbeat edge and leaves the latch set, so the anodic phase resumes with the next heartbeat edge. Its flag (clock_stopped) is set by the stop and held clear while the integrator reset is closed. The 8.09 us is the later of the two trip times in the watchdog's own block test at tt (8.08 us with the heartbeat stopped low, 8.09 us stopped high) and is the only value in the model not read from the figure file.
+
+## Hold stage
+
+The electrode monitor is a window comparator on v_elec, powered by mon_en. ABOVE rises when v_elec reaches above_on_mv and falls when it drops below above_off_mv, and BELOW likewise on the negative side. Both are low while mon_en is low. Where an off edge lies beyond its on edge (a comparator without hysteresis whose edges the sweep reads a step apart) the on edge alone decides, so the output cannot chatter. The outputs are brought up to date at every falling clock edge while mon_en is high, half a clock ahead of the sequencer's capture.
+
+A HOLD pulse is a cathodic or anodic phase at code_q = 2 with the integrator reset closed. Its current and edge charges come from the same straight lines through codes 1 and 31 as the phases, so no figure of its own is needed, and its tap current goes into the closed reset and leaves the record at zero. During a pulse v_elec sits R_S times the pulse current off C_H, and the model's monitor sees that drop as the real one does.
+
+The model leaves out the following:
+
+- The monitor's settling after mon_en and its recovery after a pulse. The outputs follow v_elec at once. The sequencer waits 12 clocks from mon_en and 10 clocks after every pulse before it captures, and the monitor bench holds settling and recovery to 8 us at every corner, so a reading in the model is the one the monitor gives by then. The sequencer bench plays a slow monitor by forcing stale outputs until just before each capture.
+- The monitor's own enable edges, which move less than 1 pC into ELEC.
+- Any current of the monitor into ELEC, which touches only gates.
+
+The monitor figures are optional in the file, as a set of four, and are read whenever the file has them. A HOLD stage run on a file without them stops at the rise of mon_en with a message, so a cycle or a train with INSERT_EN low still runs from the paths and comparator figures alone (model-codes and the model_blocks test).
 
 ## Figure file
 
-The file is given by +figures=PATH. Lines of the form `name = value` are figures and all other lines are ignored, so the two block-run logs can simply be concatenated. CODE is 31 or 1.
+The file is given by +figures=PATH. Lines of the form `name = value` are figures and all other lines are ignored, so the block-run logs can simply be concatenated. CODE is 31 or 1.
 
 | Figure | Meaning | Unit |
 |---|---|---|
@@ -31,9 +47,10 @@ The file is given by +figures=PATH. Lines of the form `name = value` are figures
 | comparator_offset | OUT - SUM at the trip, positive when it trips early | V |
 | comparator_delay | from the crossing to the latch output falling | s |
 | injection_CODE (optional, both or neither) | charge left on the feedback capacitance when the reset opens, positive in the direction of the cathodic record | C |
+| above_on_mv, above_off_mv, below_on_mv, below_off_mv (optional, all four or none) | monitor edges as distances from VREF, positive on the edge's own side (the monitor deck) | mV |
 | rs, ch, rf (optional) | electrode, 8 kOhm, 200 nF and 100 MOhm when absent | Ohm, F |
 
-A missing, repeated, non-numeric or non-finite figure stops the run with a message and exit status 1, and so does a current, capacitance or electrode value that is not positive, or a negative delay.
+The reader is the package in model/figures.sv. A missing, repeated, non-numeric or non-finite figure stops the run with a message and exit status 1, and so does a current, capacitance or electrode value that is not positive, or a negative delay.
 
 ## Interface
 
@@ -42,11 +59,13 @@ A missing, repeated, non-numeric or non-finite figure stops the run with a messa
 | clk, rst_n, start | in | as on the channel |
 | por_n | in | the supply monitor's release, low holds the safe state |
 | code[4:0] | in | latched at START by the sequencer |
-| fault, busy | out | from the sequencer |
+| insert_en | in | electrode hold by short-pulse insertion |
+| fault, busy, held | out | from the sequencer |
 
 | State | Unit | Meaning |
 |---|---|---|
 | latch_q, clock_stopped | | latch output and watchdog flag |
+| window_above, window_below | | monitor outputs, the sequencer's above and below |
 | i_elec | A | electrode current, positive out of the channel |
 | v_ch | V | across C_H, electrode side less VREF |
 | v_elec | V | ELEC less VREF |
@@ -57,11 +76,15 @@ The state is brought up to date at every event and every REFRESH_NS (100 ns by d
 
 ## Testbenches
 
-`make model` builds build/model/cycle_tb.vvp and build/model/train_tb.vvp.
+`make model` builds build/model/cycle_tb.vvp, build/model/train_tb.vvp and build/model/hold_tb.vvp.
 
 The cycle testbench applies por_n and RST_N, then START at +code=N (31 when absent), and runs one cycle to 20 us after the latch clears. It prints residual_nc (C_H times the change of v_ch from START to that moment), anodic_us (from DAC_P on to the latch clearing), cathodic_nc (up to 2 us after DAC_N is off), comparator_ended (1 when the latch cleared with anodic_stop low), fault, and the parameters at the code (tap_share_n, tap_share_p, booster_offset_n_mv, booster_offset_p_mv, comparator_offset_mv, comparator_delay_ns). +trace=PATH writes t_us, i_elec_ua, v_ch_mv and v_int_mv every 0.2 us. The exit status is 1 when the cycle does not end within 400 us of START.
 
 The train testbench runs full-scale cycles at 5 Hz, stepping each idle time with skip_idle, until the offset just after a cycle changes by less than 10 nV from one cycle to the next (about 1 uV from its steady value). It prints offset_5hz_mv and cycles, and stops with status 1 after 3,000 cycles. +trace=PATH writes the offset after each cycle.
+
+With +insert_en=1 every cycle ends in a HOLD stage, and the offset is the rest voltage (v_elec) 2 us after BUSY falls. The rest voltage does not settle to one value once pulses come every few cycles, so the train then works in blocks of 100 cycles (about R_F C_H / T) and stops when the rest voltage farthest from VREF in a block moves by less than 50 uV from the block before, both blocks with pulses. Without pulses in the last block it stops on the 10 nV rule above. It prints hold_5hz_mv (the farthest rest voltage of the last 100 cycles), pulses and held_low (pulses and HOLD stages that ended with HELD low in those cycles) and cycles. A HOLD that has not ended 5 ms after START stops the run.
+
+The hold testbench sets C_H to +start_mv=V, raises INSERT_EN and runs one HOLD stage alone (a START with code 0). It prints rest_mv, held, fault, sink_pulses, source_pulses, charge_pc (the electrode charge of all pulses, positive for source pulses) and hold_us.
 
 ## Results
 
@@ -87,6 +110,8 @@ The figures below come from the model at commit ad235c6 on figure files copied f
 
 The model and the charge balance differ by the leakage through R_F during the cycle, +0.05 pC at code 31. One cycle run takes 0.06 to 0.11 CPU seconds and one train run 1.4 to 2.0 CPU seconds.
 
+With insertion and the nominal window of 12 mV at each edge, the nominal tt file (tests/cases/figures_tt.txt, the block runs at tt, 3.3 V) gives hold_5hz_mv = -3.98 mV after 830 cycles, the same as offset_5hz_mv, because the steady offset lies inside the window and no pulse is needed. The sample-1 file gives -12.00 mV with 18 pulses in the last 100 cycles (-22.15 mV without insertion), in 200 cycles and 0.8 CPU seconds.
+
 ## Own tests
 
 tests/model_test.py runs the testbenches on the equal-share case (tests/cases/model_equal.txt) and its variants, and compares each figure with its closed form. Most cases set R_F to 1e30 ohm, so the leakage drops out and the residual meets the closed form to 1 fC.
@@ -96,6 +121,11 @@ tests/model_test.py runs the testbenches on the equal-share case (tests/cases/mo
 - Agreement with the charge balance on the nominal and the sample file at codes 31 and 1.
 - A missing, empty, repeated, garbled, NaN or infinite figure, a half-given injection pair, non-positive currents, capacitances and electrode values, a missing file, and a latch held clear by the comparator, each of which must stop the run with its message.
 - Both traces.
+
+- One HOLD stage on the equal-share case with edges at 12 mV: one pulse carries 6 uA x 131/132 x 20 us = 119.09 pC (0.595 mV on 200 nF), and from 20 mV below VREF it takes 14 source pulses to -11.66 mV, from 15 mV above 6 sink pulses to 11.43 mV, and none from inside the window. Edges of 8 mV and 16 mV check that each side reads its own figure.
+- Both outputs high (edges that overlap), a reversal (one pulse of 29.8 mV on 4 nF jumps the window) and the 128-pulse limit (2 uF), each ending with HELD low.
+- The train with insertion and edges at 8 mV: the farthest rest voltage lies within one cycle's drift (q / C_H plus the R_F discharge, 0.057 mV) inside the edge, with 9.6 +- 1.5 pulses a block, and with edges at 20 mV, beyond the steady offset, it gives the offset without insertion and no pulse.
+- A HOLD stage or a train with insertion on a file without monitor figures, three of the four, and a garbled edge, each of which must stop the run.
 
 tests/model_watchdog_tb.sv stops the clock for 20 us in the anodic phase and checks that DAC_P turns off 8.09 us after the last heartbeat edge, comes back with the next one, that the cycle still balances and ends with FAULT, and that a stop in idle is not flagged.
 
