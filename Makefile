@@ -137,7 +137,7 @@ rtl: model
 DATASHEET_VENV := build/datasheet/venv
 DATASHEET_PYTHON := $(DATASHEET_VENV)/bin/python
 DATASHEET_PLOTS := doc/datasheet_cycle.png doc/datasheet_residual.png \
-  doc/datasheet_compliance.png doc/datasheet_offset.png
+  doc/datasheet_compliance.png doc/datasheet_offset.png doc/datasheet_hold.png
 DATASHEET_GENERATOR := doc/datasheet/plots.py doc/datasheet/readers.py
 DATASHEET_CASES := $(shell sed -n 's/^def \([a-z_]*\)():$$/\1/p' tests/datasheet_plots_test.py | grep -vx 'main\|plots')
 DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits benches rtl model || echo ' with uncommitted changes')
@@ -177,6 +177,29 @@ doc/datasheet_cycle.png: build/datasheet/cycle_tt.csv $(DATASHEET_GENERATOR) | $
 
 doc/datasheet_offset.png: build/datasheet/train_tt.csv $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
 	$(DATASHEET_PYTHON) doc/datasheet/plots.py offset --trace $< --out $@ \
+	  --run "make datasheet at $(DATASHEET_COMMIT)"
+
+# Rest voltage with and without insertion
+# One mismatch sample's figures, with the nominal monitor window added when the file has
+# no monitor edges of its own (set DATASHEET_HOLD_WINDOW_MV empty for a file that has them)
+DATASHEET_HOLD_SAMPLE ?= tests/cases/model_mismatch_tt_2v9_sample1.txt
+DATASHEET_HOLD_WINDOW_MV ?= 12
+
+build/datasheet/hold_figures.txt: $(DATASHEET_HOLD_SAMPLE)
+	@mkdir -p build/datasheet
+	cp $< $@
+	$(foreach edge,above_on_mv above_off_mv below_on_mv below_off_mv,\
+	  $(if $(DATASHEET_HOLD_WINDOW_MV),echo "$(edge) = $(DATASHEET_HOLD_WINDOW_MV)" >> $@;))
+
+build/datasheet/hold_%.csv: model build/datasheet/hold_figures.txt
+	vvp -n $(MODEL_TRAIN_VVP) +figures=build/datasheet/hold_figures.txt \
+	  +insert_en=$(if $(filter on,$*),1,$(if $(filter off,$*),0,$(error hold_$*.csv: on or off))) \
+	  +trace=$@ > build/datasheet/hold_$*.log
+
+doc/datasheet_hold.png: build/datasheet/hold_off.csv build/datasheet/hold_on.csv $(DATASHEET_GENERATOR) | $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet/plots.py hold --without build/datasheet/hold_off.csv \
+	  --inserted build/datasheet/hold_on.csv --sample "$(notdir $(DATASHEET_HOLD_SAMPLE))" \
+	  $(if $(DATASHEET_HOLD_WINDOW_MV),--window-mv $(DATASHEET_HOLD_WINDOW_MV)) --out $@ \
 	  --run "make datasheet at $(DATASHEET_COMMIT)"
 
 # Residual against code

@@ -7,14 +7,15 @@ package figures;
   real   values[$];
 
   // MODEL FIGURES
-  // Path figures are given at codes 31 and 1. The injection pair and the monitor's four edges
-  // are optional, but each set is given whole or not at all.
+  // Path figures are given at codes 31 and 1. The injection pair, the lag pair and the
+  // monitor's four edges are optional, but each set is given whole or not at all.
   string PATH_FIGURES[15] = '{
     "tap_n", "elec_n", "tap_p", "elec_p", "offset_n", "offset_p", "cap",
     "edge_tap_n_on", "edge_elec_n_on", "edge_tap_n_off", "edge_elec_n_off",
     "edge_tap_p_on", "edge_elec_p_on", "edge_tap_p_off", "edge_elec_p_off"
   };
   string INJECTION_FIGURES[2] = '{"injection_31", "injection_1"};
+  string LAG_FIGURES[2] = '{"lag_31", "lag_1"};
   string MONITOR_FIGURES[4] = '{
     "above_on_mv", "above_off_mv", "below_on_mv", "below_off_mv"
   };
@@ -150,6 +151,11 @@ package figures;
     foreach (INJECTION_FIGURES[i])
       if (given(INJECTION_FIGURES[i])) begin
         foreach (INJECTION_FIGURES[j]) needed.push_back(INJECTION_FIGURES[j]);
+        break;
+      end
+    foreach (LAG_FIGURES[i])
+      if (given(LAG_FIGURES[i])) begin
+        foreach (LAG_FIGURES[j]) needed.push_back(LAG_FIGURES[j]);
         break;
       end
     foreach (MONITOR_FIGURES[i])

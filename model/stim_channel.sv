@@ -32,6 +32,7 @@ module stim_channel
   real edge_elec_off_1[2], edge_elec_off_31[2];
   real cap_1, cap_31;
   real injection_1, injection_31;
+  real lag_1, lag_31;                // source tap charge held off the feedback capacitance
   real comparator_offset, comparator_delay;
   real above_on, above_off, below_on, below_off;  // V from VREF, positive on the edge's own side
   bit  monitor_given = 1'b0;
@@ -134,6 +135,8 @@ module stim_channel
     cap_31 = positive_figure("cap_31");
     injection_1  = given("injection_1") ? figure("injection_1") : 0.0;
     injection_31 = given("injection_31") ? figure("injection_31") : 0.0;
+    lag_1  = given("lag_1") ? figure("lag_1") : 0.0;
+    lag_31 = given("lag_31") ? figure("lag_31") : 0.0;
     comparator_offset = figure("comparator_offset");
     comparator_delay  = figure("comparator_delay");
     if (comparator_delay < 0.0) $fatal(1, "figures: comparator_delay is negative: %g", comparator_delay);
@@ -196,6 +199,7 @@ module stim_channel
   // R_F in closed form. Edge charges enter as steps at the enable edges.
   real     q_int = 0.0;        // record on the feedback capacitance, raising OUT - SUM
   real     record_rate = 0.0;  // A into the record
+  real     lag_held = 0.0;     // C of the source tap held off the record while it runs
   bit      sink_on = 1'b0, source_on = 1'b0, record_open = 1'b0;
   int      level = 0;          // code_q as applied to DAC and array
   realtime last_update = 0.0;
@@ -240,7 +244,10 @@ module stim_channel
     if (!sink_on && !source_on && !$isunknown(code_q)) level = code_q;
 
     // INTEGRATOR RESET
-    if (!open_next) q_int = 0.0;
+    if (!open_next) begin
+      q_int = 0.0;
+      lag_held = 0.0;
+    end
     else if (!record_open) q_int = at_level(injection_1, injection_31);
     record_open = open_next;
 
@@ -254,11 +261,16 @@ module stim_channel
       electrode_step(-at_level(edge_elec_off_1[SINK], edge_elec_off_31[SINK]));
     end
     if (source_next && !source_on) begin
-      if (record_open) q_int -= at_level(edge_tap_on_1[SOURCE], edge_tap_on_31[SOURCE]);
+      if (record_open) begin
+        q_int -= at_level(edge_tap_on_1[SOURCE], edge_tap_on_31[SOURCE]);
+        lag_held = at_level(lag_1, lag_31);
+        q_int += lag_held;
+      end
       electrode_step(at_level(edge_elec_on_1[SOURCE], edge_elec_on_31[SOURCE]));
     end
     if (!source_next && source_on) begin
-      if (record_open) q_int -= at_level(edge_tap_off_1[SOURCE], edge_tap_off_31[SOURCE]);
+      if (record_open) q_int -= at_level(edge_tap_off_1[SOURCE], edge_tap_off_31[SOURCE]) + lag_held;
+      lag_held = 0.0;
       electrode_step(at_level(edge_elec_off_1[SOURCE], edge_elec_off_31[SOURCE]));
     end
     sink_on   = sink_next;

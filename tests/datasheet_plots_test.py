@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "doc/datasheet"))
-from readers import (InputError, compliance_edge, read_cycle, read_model_residuals,  # noqa: E402
-                     read_sweep, read_train, read_transistor_residuals)
+from readers import (InputError, compliance_edge, read_cycle, read_hold,  # noqa: E402
+                     read_model_residuals, read_sweep, read_train, read_transistor_residuals)
 
 SCRATCH = Path(tempfile.mkdtemp(prefix="datasheet_test_"))
 atexit.register(shutil.rmtree, SCRATCH, ignore_errors=True)
@@ -84,6 +84,26 @@ def train_known():
 
 def train_repeated_cycle():
     fails(read_train, variant("datasheet_train.csv", "3,0.9", "2,0.9"))
+
+
+def hold_known():
+    traces = read_hold(CASES / "model_hold_off.csv", CASES / "model_hold_on.csv")
+    close(traces["without"]["cycle"][-1], 5)
+    close(traces["without"]["offset_mv"][-1], -11.5)
+    close(traces["inserted"]["cycle"][-1], 7)
+    close(traces["inserted"]["offset_mv"][5], -12.1)
+
+
+def hold_garbled():
+    fails(read_hold, CASES / "model_hold_off.csv", variant("model_hold_on.csv", "6,-12.1", "6,-12.1.0"))
+
+
+def hold_missing():
+    fails(read_hold, CASES / "model_hold_off.csv", SCRATCH / "no_hold_on.csv")
+
+
+def hold_same_trace():
+    fails(read_hold, CASES / "model_hold_on.csv", CASES / "model_hold_on.csv")
 
 
 def model_codes_known():
@@ -166,6 +186,8 @@ def plots_draw():
          "--schematic", f"2={CASES / 'datasheet_code_run.log'}",
          "--extracted", f"31={CASES / 'datasheet_code_run.log'}", "--out", str(out / "residual.png")],
         ["compliance", "--sweep", f"tt={CASES / 'datasheet_sweep.dat'}", "--out", str(out / "sweep.png")],
+        ["hold", "--without", str(CASES / "model_hold_off.csv"), "--inserted", str(CASES / "model_hold_on.csv"),
+         "--sample", "test sample", "--window-mv", "12", "--out", str(out / "hold.png")],
     ]
     for arguments in runs:
         result = plots(*arguments)

@@ -149,6 +149,20 @@ def injection():
     return CYCLE, lines, [], {"residual_nc": (0.0262, 1e-6)}
 
 
+def lag_full_scale():
+    # 0.2 pC of the P tap held off the record at code 31 lengthens the anodic phase by
+    # 0.2 pC / 0.7045 uA and returns 131 x 0.2 pC more; code 1 holds 0.1 pC
+    lines = no_comparator(base_lines()) + NO_LEAK + ["lag_31 = 0.2e-12", "lag_1 = 0.1e-12"]
+    return CYCLE, lines, [], {"residual_nc": (0.0262, 1e-6),
+                              "anodic_us": (100 + 0.2e-12 / 7.045454545e-07 * 1e6, 2e-4)}
+
+
+def lag_code1():
+    lines = no_comparator(base_lines()) + NO_LEAK + ["lag_31 = 0.2e-12", "lag_1 = 0.1e-12"]
+    return CYCLE, lines, ["+code=1"], {"residual_nc": (0.0131, 1e-6),
+                                       "anodic_us": (100 + 0.1e-12 / 2.272727273e-08 * 1e6, 2e-4)}
+
+
 def code16_fit():
     # half-way between codes 1 and 31: 48 uA, 40 pF, and a share of 1.5/132 for
     # P shares of 1/132 at code 1 and 2/132 at code 31
@@ -277,6 +291,14 @@ def missing_figure():
 
 def missing_injection_pair():
     return CYCLE, base_lines() + ["injection_31 = 1e-13"], [], "missing injection_1"
+
+
+def missing_lag_pair():
+    return CYCLE, base_lines() + ["lag_1 = 1e-13"], [], "missing lag_31"
+
+
+def garbled_lag():
+    return CYCLE, base_lines() + ["lag_31 = 1e-13x", "lag_1 = 0"], [], "lag_31 is not a number"
 
 
 def empty_value():
@@ -436,7 +458,8 @@ CASES = {case.__name__: case for case in (
     cycle_trace, train_trace, hold_pulse_charge, hold_pulse_count, hold_sink_pulses,
     hold_inside, hold_lower_edge, hold_upper_edge, hold_both_high, hold_reversal,
     hold_pulse_limit, train_hold_closed_form, train_hold_inside, hold_missing_monitor,
-    train_hold_missing_monitor, partial_monitor, garbled_monitor)}
+    train_hold_missing_monitor, partial_monitor, garbled_monitor, lag_full_scale, lag_code1,
+    missing_lag_pair, garbled_lag)}
 CURRENT = ""
 
 

@@ -111,6 +111,12 @@ tests=(
   "model_train_hold_missing_monitor|python3 tests/model_test.py train_hold_missing_monitor"
   "model_partial_monitor|python3 tests/model_test.py partial_monitor"
   "model_garbled_monitor|python3 tests/model_test.py garbled_monitor"
+  "model_lag_full_scale|python3 tests/model_test.py lag_full_scale"
+  "model_lag_code1|python3 tests/model_test.py lag_code1"
+  "model_missing_lag_pair|python3 tests/model_test.py missing_lag_pair"
+  "model_garbled_lag|python3 tests/model_test.py garbled_lag"
+  "mismatch_paths_measure_slow_lag|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_paths_measure_slow_lag.sp"
+  "datasheet_hold_readers|python3 tests/datasheet_plots_test.py hold_known hold_garbled hold_missing hold_same_trace"
 )
 
 run_one() {

@@ -9,8 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readers import (InputError, compliance_edge, read_cycle, read_model_residuals,  # noqa: E402
-                     read_sweep, read_train, read_transistor_residuals)
+from readers import (InputError, compliance_edge, read_cycle, read_hold,  # noqa: E402
+                     read_model_residuals, read_sweep, read_train, read_transistor_residuals)
 
 SIZE = (6.4, 4.4)
 DPI = 90
@@ -109,6 +109,24 @@ def plot_offset(args):
     save(figure, args.out, f"Electrode offset over a 5 Hz train at tt, trim 16/16\nmodel, {args.run}")
 
 
+# REST VOLTAGE WITH AND WITHOUT INSERTION
+def plot_hold(args):
+    traces = read_hold(args.without, args.inserted)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, label, color in (("without", "INSERT_EN low", "0.5"),
+                               ("inserted", "INSERT_EN high", "C0")):
+        axis.plot(traces[name]["cycle"], traces[name]["offset_mv"], color=color,
+                  linewidth=1, label=label)
+    if args.window_mv is not None:
+        for edge in (-args.window_mv, args.window_mv):
+            axis.axhline(edge, color="black", linestyle=":", linewidth=1)
+    axis.set_xlabel("Cycle")
+    axis.set_ylabel("Electrode rest voltage from VREF (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, args.out, f"Electrode rest voltage over a 5 Hz train, {args.sample}\nmodel, {args.run}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     plots = parser.add_subparsers(dest="plot", required=True)
@@ -131,7 +149,14 @@ def main():
     offset.add_argument("--trace", required=True)
     offset.set_defaults(draw=plot_offset)
 
-    for sub in (cycle, residual, compliance, offset):
+    hold = plots.add_parser("hold")
+    hold.add_argument("--without", required=True, help="train trace with INSERT_EN low")
+    hold.add_argument("--inserted", required=True, help="train trace with INSERT_EN high")
+    hold.add_argument("--sample", required=True, help="figure file named in the title")
+    hold.add_argument("--window-mv", type=float, help="monitor edge drawn at +- this value")
+    hold.set_defaults(draw=plot_hold)
+
+    for sub in (cycle, residual, compliance, offset, hold):
         sub.add_argument("--run", required=True, help="run named in the title")
         sub.add_argument("--out", required=True)
 

@@ -68,6 +68,14 @@ def read_train(path):
     return columns
 
 
+def read_hold(without, inserted):
+    """Rest voltage after each cycle of one 5 Hz train without and one with insertion."""
+    traces = {"without": read_train(without), "inserted": read_train(inserted)}
+    if Path(without).resolve() == Path(inserted).resolve():
+        raise InputError(f"{without}: given for both trains")
+    return traces
+
+
 # RUN LOGS
 def read_figure(path, name):
     """Last value printed as 'name = number' in a run log."""

@@ -9,6 +9,7 @@ Each code-dependent figure is a straight line through its values at codes 1 and 
 - The DAC current of each polarity is D(k), the sum of the tap and electrode currents of the block run.
 - The tap current is I_tap(k) = s D(k) + I_b. The share s and the fixed current I_b are fitted exactly through codes 1 and 31. I_b stands for the booster offset, which moves a fixed current between the main branch and the tap at every code. The electrode current is D(k) - I_tap(k).
 - The record is a charge q on the feedback capacitance C(k), so OUT - SUM = q / C(k). The N tap raises it and the P tap lowers it. While the integrator reset is closed, q is 0, and when it opens q starts from the injection charge.
+- While the source path runs with the integrator open, SUM lags the ramp by a millivolt or two, so the unselected units and SUM's own capacitance hold part of the P tap's charge (the lag, L(k), about 90 fC at code 1). L(k) is added to q at the anodic turn-on and taken off again at the turn-off, so the comparator trips L(k) / I_tap later. The sink phase has the opposite lag, which returns to the record in the gap and leaves nothing at the trip, so it is left out.
 - The comparator trips when q falls to C V_os. The crossing is planned from the slope of q, and the latch clears comparator_delay later, which turns DAC_P off at once.
 - The edge charges enter as steps at each enable edge. A cathodic edge takes its electrode charge from the electrode and adds its tap charge to the record. An anodic edge gives its electrode charge to the electrode and takes its tap charge from the record. The step at the anodic turn-on (design review, R17) is in edge_elec_p_on and edge_tap_p_on.
 - Over an interval Δ with current i, v_ch goes to v_ch e^(-x) + i R_F (1 - e^(-x)), with x = Δ / (R_F C_H). v_elec = v_ch + R_S i.
@@ -46,6 +47,7 @@ The file is given by +figures=PATH. Lines of the form `name = value` are figures
 | edge_tap_n_on_CODE and the like | charge beyond the settled current at each enable edge | C |
 | comparator_offset | OUT - SUM at the trip, positive when it trips early | V |
 | comparator_delay | from the crossing to the latch output falling | s |
+| lag_CODE (optional, both or neither) | source tap charge held off the feedback capacitance on a settled ramp, positive when the record falls less than the tap charge | C |
 | injection_CODE (optional, both or neither) | charge left on the feedback capacitance when the reset opens, positive in the direction of the cathodic record | C |
 | above_on_mv, above_off_mv, below_on_mv, below_off_mv (optional, all four or none) | monitor edges as distances from VREF, positive on the edge's own side (the monitor deck) | mV |
 | rs, ch, rf (optional) | electrode, 8 kOhm, 200 nF and 100 MOhm when absent | Ohm, F |
@@ -96,7 +98,7 @@ The channel bench runs the block runs at its corner, feeds them to the model and
 | ss_cold | -0.0147 | -0.0147 | -0.0001 | -7.40 |
 | ff_hot | -0.0091 | -0.0033 | +0.0058 | -1.68 |
 
-The limit of model_agreement is 0.05 nC. The model has no block run of the integrator's reset injection yet, so it takes that charge as zero, and the differences above bound what it leaves out together with the edges that the block runs take from a 1 kOhm enable rather than from the latch.
+The limit of model_agreement is 0.05 nC. These rows are from before the lag figures. The lag at code 31 is about -1 fC at tt (3.3 V), which moves the model's residual at full scale by about -0.15 pC. The model has no block run of the integrator's reset injection yet, so it takes that charge as zero, and the differences above bound what it leaves out together with the edges that the block runs take from a 1 kOhm enable rather than from the latch.
 
 The figures below come from the model at commit ad235c6 on figure files copied from the block-run logs, beside the closed-form charge balance that the mismatch command used before the model took it over, on the same files. The nominal file is from the paths and comparator decks at tt, 3.3 V, 27 C without mismatch, and the sample file is from sample 1 of the 300-sample mismatch run at tt, 2.9 V.
 
@@ -116,6 +118,7 @@ With insertion and the nominal window of 12 mV at each edge, the nominal tt file
 
 tests/model_test.py runs the testbenches on the equal-share case (tests/cases/model_equal.txt) and its variants, and compares each figure with its closed form. Most cases set R_F to 1e30 ohm, so the leakage drops out and the residual meets the closed form to 1 fC.
 
+- The lag pair (0.2 pC at code 31, 0.1 pC at code 1), each code on its own, lengthens the anodic phase by L / I_tap and adds 131 L to the residual. A half-given pair and a garbled lag stop the run.
 - Equal shares, the comparator offset of either sign, a P share twice too high (-4.65 nC), an N share twice too high (ended by anodic_stop at 150 us, comparator_ended 0, FAULT), each kind of edge charge, the injection charge, and code 16 between the fitted codes.
 - The train's steady offset against q / C_H / (1 - exp(-T / (R_F C_H))) within 1 % for the closed-form q, and within 0.2 % for the cycle's own residual with another electrode (100 nF, 50 MOhm).
 - Agreement with the charge balance on the nominal and the sample file at codes 31 and 1.

@@ -12,39 +12,39 @@ Codes without a transistor run are marked as not run.
 
 | Code | Model residual (nC) | Model anodic (us) | Ended by comparator | Transistor residual (nC) | Model less transistors (pC) |
 |---|---|---|---|---|---|
-| 1 | -0.00436216 | 99.1642 | 1 | 0.00687425 | -11.2 |
-| 2 | -0.00445505 | 98.8757 | 1 | 0.00560942 | -10.1 |
-| 3 | -0.00454758 | 98.7794 | 1 | not run |  |
-| 4 | -0.00464 | 98.7312 | 1 | 0.00275074 | -7.4 |
-| 5 | -0.0047324 | 98.7023 | 1 | not run |  |
-| 6 | -0.00482479 | 98.683 | 1 | not run |  |
-| 7 | -0.00491714 | 98.6692 | 1 | not run |  |
-| 8 | -0.0050095 | 98.6589 | 1 | -0.00237802 | -2.6 |
-| 9 | -0.00510186 | 98.6508 | 1 | not run |  |
-| 10 | -0.00519422 | 98.6444 | 1 | not run |  |
-| 11 | -0.00528656 | 98.6391 | 1 | not run |  |
-| 12 | -0.00537892 | 98.6348 | 1 | not run |  |
-| 13 | -0.00547127 | 98.631 | 1 | not run |  |
-| 14 | -0.00556362 | 98.6279 | 1 | not run |  |
-| 15 | -0.00565597 | 98.6251 | 1 | not run |  |
-| 16 | -0.0057483 | 98.6227 | 1 | -0.00815066 | +2.4 |
-| 17 | -0.00584067 | 98.6206 | 1 | not run |  |
-| 18 | -0.00593301 | 98.6187 | 1 | not run |  |
-| 19 | -0.00602535 | 98.617 | 1 | not run |  |
-| 20 | -0.00611766 | 98.6155 | 1 | not run |  |
-| 21 | -0.00621003 | 98.6141 | 1 | not run |  |
-| 22 | -0.00630235 | 98.6128 | 1 | not run |  |
-| 23 | -0.00639467 | 98.6117 | 1 | not run |  |
-| 24 | -0.00648701 | 98.6106 | 1 | not run |  |
-| 25 | -0.00657935 | 98.6097 | 1 | not run |  |
-| 26 | -0.00667171 | 98.6088 | 1 | not run |  |
-| 27 | -0.00676406 | 98.6079 | 1 | not run |  |
-| 28 | -0.00685641 | 98.6072 | 1 | not run |  |
-| 29 | -0.00694874 | 98.6065 | 1 | not run |  |
-| 30 | -0.00704112 | 98.6058 | 1 | not run |  |
-| 31 | -0.0071334 | 98.6052 | 1 | -0.0115 | +4.4 |
+| 1 | 0.00810912 | 103.233 | 1 | 0.00687425 | +1.2 |
+| 2 | 0.00759124 | 100.844 | 1 | 0.00560942 | +2.0 |
+| 3 | 0.00707644 | 100.047 | 1 | not run |  |
+| 4 | 0.00656241 | 99.6475 | 1 | 0.00275074 | +3.8 |
+| 5 | 0.00604867 | 99.408 | 1 | not run |  |
+| 6 | 0.0055351 | 99.2483 | 1 | not run |  |
+| 7 | 0.00502162 | 99.1342 | 1 | not run |  |
+| 8 | 0.0045082 | 99.0486 | 1 | -0.00237802 | +6.9 |
+| 9 | 0.00399479 | 98.982 | 1 | not run |  |
+| 10 | 0.00348143 | 98.9288 | 1 | not run |  |
+| 11 | 0.00296809 | 98.8852 | 1 | not run |  |
+| 12 | 0.00245474 | 98.8489 | 1 | not run |  |
+| 13 | 0.00194141 | 98.8181 | 1 | not run |  |
+| 14 | 0.00142811 | 98.7918 | 1 | not run |  |
+| 15 | 0.000914763 | 98.769 | 1 | not run |  |
+| 16 | 0.0004015 | 98.749 | 1 | -0.00815066 | +8.6 |
+| 17 | -0.000111845 | 98.7314 | 1 | not run |  |
+| 18 | -0.000625092 | 98.7157 | 1 | not run |  |
+| 19 | -0.00113839 | 98.7017 | 1 | not run |  |
+| 20 | -0.00165173 | 98.6891 | 1 | not run |  |
+| 21 | -0.00216498 | 98.6776 | 1 | not run |  |
+| 22 | -0.00267826 | 98.6673 | 1 | not run |  |
+| 23 | -0.00319157 | 98.6578 | 1 | not run |  |
+| 24 | -0.00370484 | 98.6491 | 1 | not run |  |
+| 25 | -0.0042181 | 98.6411 | 1 | not run |  |
+| 26 | -0.00473141 | 98.6337 | 1 | not run |  |
+| 27 | -0.00524467 | 98.6269 | 1 | not run |  |
+| 28 | -0.005758 | 98.6206 | 1 | not run |  |
+| 29 | -0.00627127 | 98.6147 | 1 | not run |  |
+| 30 | -0.00678451 | 98.6091 | 1 | not run |  |
+| 31 | -0.0072978 | 98.604 | 1 | -0.0115 | +4.2 |
 
-Run: `make model-codes` on commit 62b65ae, finished 2026-12-24 15:22 UTC.
+Run: `make model-codes` on commit 11721b4, finished 2026-12-24 15:40 UTC.
 
 ## Missing term
 
@@ -53,3 +53,7 @@ The model less the transistors is -11.2 pC at code 1, -10.1 pC at code 2, -7.4 p
 1. Integrator reset injection. The paths deck at 3.3 V was run on with both paths off, the reset released at code 1 and then at code 31 (50 ns edges, 1 kOhm drive), and OUT - SUM read over the next 6 us. At code 31 it steps to -0.076 mV and stays there within 1 uV, -5.9 fC on 77.5 pF. At code 1 it steps to -1.7 mV and rises with a time constant of about 3.5 us, while SUM recovers 0.35 mV through the 75 pF of unselected units. Counting that charge as well gives +4.6 mV to +4.7 mV at every reading, +11.5 fC on 2.5 pF. At the electrode this is +1.5 pC at code 1 and -0.8 pC at code 31, in the right direction but about a seventh of the difference. The injection alone is not the missing term.
 
 2. A cycle of the paths deck itself at code 1 (3.3 V, trim 16), with the integrator released 1 us before a 100 us sink phase, 10 us of gap and the source path on, each path on its own 1 kOhm enable, and the phase read where OUT - SUM falls through the comparator offset (-0.075 mV) with no comparator delay. It gives +10.9 pC and an anodic width of 104.1 us, against -4.5 pC and 99.1 us from the model on the same figures with the delay set to zero. So the term lies in the paths and the integrator while it integrates, which the block runs never see because they hold the integrator in reset. At the crossing SUM sits 1.66 mV above its level before the release, because OUT is falling at 9.3 mV/us, and the 75 pF of unselected units hold 125 fC of the source tap's charge. The record on the feedback capacitance therefore reaches the comparator's offset only after about 5.3 us more of the source phase (125 fC at 23.3 nA). The N tap's 2.297 pC and the P tap's 2.422 pC up to the crossing differ by that charge. As a model term, (cap_31 - C(code)) times the lag of SUM during the source phase gives +16.3 pC at code 1 and +8.2 pC at code 16. The first is near the difference, but the code-16 run has the model 2.4 pC high already, so the same fit through codes 1 and 31 misses a second term at the middle codes. The cathodic charges of the transistor runs at codes 2 to 16 also lie 0.8 % to 1.2 % above the straight line through codes 1 and 31 that the model takes for the DAC current.
+
+3. The lag as a figure of the paths deck. A probe of the integrator alone (3.3 V, source path only, reset opened ahead of the tap) read the charge the P tap has delivered less the change of the record on the feedback capacitance, which is the charge held on the unselected units and on SUM. On a settled ramp it is 89 fC at code 1, 81 fC at code 4, 67 fC at code 8, 43 fC at code 16 and -4 fC at code 31, so a straight line through codes 1 and 31 meets codes 4, 8 and 16 within 1 fC. SUM lags the ramp by 1.2 mV at code 1 and 2.2 mV at code 16. The paths deck now reads this charge at codes 1 and 31 (lag_1 and lag_31) and the model holds it off the record while the source runs. On the deck's own figures (lag_1 = 95 fC, lag_31 = -1.2 fC) the table above gives +1.2, +2.0, +3.8, +6.9, +8.6 and +4.2 pC at codes 1, 2, 4, 8, 16 and 31, and the anodic widths of codes 2 to 16 agree with the transistor runs within 0.2 us. Codes 8 and 16 remain outside 5 pC.
+
+A transient of the paths deck at every binary code (3.3 V, the deck's own windows) puts its figures into the closed-form charge balance in place of the straight lines. The cathodic charges then meet the transistor runs within 0.05 % at codes 2 to 16, but the residual moves by only +0.2, -0.2, -1.3 and -1.7 pC at codes 2, 4, 8 and 16. All of that comes from the edge charges, since the settled currents alone move it by 0.02 pC at most. The DAC's departure from the straight line is therefore not the second term. About 5 pC at codes 8 and 16 is still unexplained. It is not in the paths, the lag or the integrator's injection, and the next candidates are the channel's own enables (the latch rather than a 1 kOhm drive) and the extracted bus wiring that the code runs carry and the block runs do not.
