@@ -117,6 +117,9 @@ tests=(
   "model_garbled_lag|python3 tests/model_test.py garbled_lag"
   "mismatch_paths_measure_slow_lag|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_paths_measure_slow_lag.sp"
   "datasheet_hold_readers|python3 tests/datasheet_plots_test.py hold_known hold_garbled hold_missing hold_same_trace"
+  "hold_measure|bash tests/ngspice.sh tests/hold_measure_test.sp"
+  "hold_measure_wrong|bash tests/ngspice.sh tests/hold_measure_wrong.sp"
+  "hold_measure_never_done|bash tests/ngspice.sh --expect-fail tests/hold_measure_never_done.sp"
 )
 
 run_one() {

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# The whole channel on transistors through one hold stage.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$SIGNOFF_DIR"
+bash "$root/benches/spiceinit.sh" .
+# ngspice lowers the case of model parameters, so d_cosim reaches the project
+# through a link with a lower-case name rather than by its absolute path.
+ln -sfn "$root" root
+
+sed -e 's|^\.include circuits/stim_channel\.spice|.include root/circuits/stim_channel.spice|' \
+    -e 's|\$ROOT|./root|g' "$root/benches/hold.sp" > hold_source.sp
+bash "$root/benches/corner_deck.sh" hold_source.sp hold.sp
+# A start voltage given with --at comes in the header, ahead of the deck's default
+if [ -n "${SIGNOFF_START_MV:-}" ]; then
+  sed -i '/^\.param start_mv=/d' hold.sp
+fi
+
+timeout 6000 ngspice -b hold.sp > hold.log 2>&1
+if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!|[Tt]ransient op|source stepping failed' hold.log; then
+  echo "hold run failed, see $SIGNOFF_DIR/hold.log"
+  exit 1
+fi
+grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' hold.log
