@@ -115,11 +115,20 @@ tests=(
   "model_lag_code1|python3 tests/model_test.py lag_code1"
   "model_missing_lag_pair|python3 tests/model_test.py missing_lag_pair"
   "model_garbled_lag|python3 tests/model_test.py garbled_lag"
-  "mismatch_paths_measure_slow_lag|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_paths_measure_slow_lag.sp"
   "datasheet_hold_readers|python3 tests/datasheet_plots_test.py hold_known hold_garbled hold_missing hold_same_trace"
   "hold_measure|bash tests/ngspice.sh tests/hold_measure_test.sp"
   "hold_measure_wrong|bash tests/ngspice.sh tests/hold_measure_wrong.sp"
   "hold_measure_never_done|bash tests/ngspice.sh --expect-fail tests/hold_measure_never_done.sp"
+  "mismatch_lag_measure|bash tests/mismatch_measure.sh tests/mismatch_lag_measure_test.sp tests/cases/mismatch_lag_expected.txt"
+  "mismatch_lag_measure_slow|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_lag_measure_slow.sp"
+  "mismatch_lag_measure_garbled|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_lag_measure_garbled.sp"
+  "mismatch_lag_measure_drift|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_lag_measure_drift.sp"
+  "monitor_measure|bash tests/ngspice.sh tests/monitor_measure_test.sp"
+  "monitor_measure_order|bash tests/ngspice.sh tests/monitor_measure_order.sp"
+  "monitor_measure_never|bash tests/ngspice.sh --expect-fail tests/monitor_measure_never.sp"
+  "monitor_measure_stuck|bash tests/ngspice.sh --expect-fail tests/monitor_measure_stuck.sp"
+  "monitor_mismatch_measure|bash tests/mismatch_measure.sh tests/monitor_mismatch_measure_test.sp tests/cases/monitor_mismatch_expected.txt"
+  "monitor_mismatch_measure_twice|bash tests/mismatch_measure.sh --expect-fail tests/monitor_mismatch_measure_twice.sp"
 )
 
 run_one() {
