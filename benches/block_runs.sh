@@ -1,14 +1,17 @@
 #!/usr/bin/env bash
-# The paths, comparator and electrode monitor decks at the corner that signoff sets, run
-# in the current folder. Their figures go to figures.txt, the channel model's parameters.
+# The block decks named as arguments (paths, comparator, monitor, lag; every one when none
+# is named) at the corner that signoff sets, run in the current folder. Their figures go
+# to figures.txt, the channel model's parameters.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
+parts=("$@")
+[ ${#parts[@]} -gt 0 ] || parts=(paths comparator monitor lag)
 
 # A log that shows an error or a stalled step fails the run, and so does a transient
 # operating point anywhere but in the comparator's offset sweep, which checks its own
 # points. stdbuf keeps ngspice's notes in order with its figures.
 status=0
-for part in paths comparator monitor; do
+for part in "${parts[@]}"; do
   if [ ! -f "$root/benches/mismatch_$part.sp" ]; then
     echo "$part block run failed, benches/mismatch_$part.sp is missing"
     status=1
@@ -30,12 +33,20 @@ for part in paths comparator monitor; do
 done
 [ $status -eq 0 ] || exit 1
 
-# The monitor prints its four edges once each
-for edge in above_on_mv above_off_mv below_on_mv below_off_mv; do
-  if [ "$(grep -c -E "^$edge = [-+0-9.eE]+\$" mismatch_monitor.log)" -ne 1 ]; then
-    echo "monitor block run gave no single $edge, see $PWD/mismatch_monitor.log"
+# ONE PRINT EACH
+single() {
+  if [ "$(grep -c -E "^$2 = [-+0-9.eE]+\$" "mismatch_$1.log")" -ne 1 ]; then
+    echo "$1 block run gave no single $2, see $PWD/mismatch_$1.log"
     status=1
   fi
+}
+for part in "${parts[@]}"; do
+  case $part in
+    monitor) for edge in above_on_mv above_off_mv below_on_mv below_off_mv; do single monitor $edge; done ;;
+    lag) for code in 31 1; do single lag lag_$code; done ;;
+  esac
 done
 [ $status -eq 0 ] || exit 1
-cat mismatch_paths.log mismatch_comparator.log mismatch_monitor.log > figures.txt
+for part in "${parts[@]}"; do
+  cat "mismatch_$part.log"
+done > figures.txt

@@ -20,7 +20,7 @@ bash "$root/benches/corner_deck.sh" channel_source.sp channel.sp
 # The block runs are short and go beside the channel run.
 timeout 6000 ngspice -b channel.sp > channel.log 2>&1 &
 channel_run=$!
-bash "$root/benches/block_runs.sh"
+bash "$root/benches/block_runs.sh" paths comparator monitor lag
 blocks=$?
 wait $channel_run
 channel=$?

@@ -6,7 +6,7 @@ bash "$root/benches/spiceinit.sh" .
 
 # BLOCK RUNS
 # The three decks run in one sample, so they share its mismatch draw.
-bash "$root/benches/block_runs.sh" || exit 1
+bash "$root/benches/block_runs.sh" paths comparator monitor || exit 1
 
 # MODEL
 # The channel model takes the sample's figures as its parameters. Code 31 gives the

@@ -16,20 +16,11 @@ output paths of both polarities at codes 31 and 1, mid trim
 * SCHEDULE
 * Both paths are on from on_31 to off_31 at code 31 and from on_1 to off_1 at code 1.
 * Each enable follows 10 us of idle, so the DAC bias lines settle as they do between cycles.
-* Then the integrator integrates the source path alone from lag_on_1 at code 1 and from
-* lag_on_31 at code 31, each 4 steps long. The reset opens 3 us and 1 us ahead, so its
-* injection has settled before the tap starts.
 .param on_31=10u off_31=22u on_1=32u off_1=56u
-.param lag_on_1=61u lag_step_1=2u lag_on_31=72u lag_step_31=1u
-.param lag_off_1={lag_on_1+4*lag_step_1}
 .csparam on_31={on_31}
 .csparam off_31={off_31}
 .csparam on_1={on_1}
 .csparam off_1={off_1}
-.csparam lag_on_1={lag_on_1}
-.csparam lag_step_1={lag_step_1}
-.csparam lag_on_31={lag_on_31}
-.csparam lag_step_31={lag_step_31}
 
 * SUPPLY, CODE AND TRIM 16
 * The rails ramp up from 0 V with both paths off, so the run starts from a trivial
@@ -38,23 +29,14 @@ VDD VDD 0 pwl(0 0 1u {vdd})
 VEN ENS 0 pwl(0 0 {on_31} 0 {on_31+50n} {vdd} {off_31} {vdd} {off_31+50n} 0
 + {on_1} 0 {on_1+50n} {vdd} {off_1} {vdd} {off_1+50n} 0)
 REN ENS EN 1k
-VENP ENPS 0 pwl(0 0 {on_31} 0 {on_31+50n} {vdd} {off_31} {vdd} {off_31+50n} 0
-+ {on_1} 0 {on_1+50n} {vdd} {off_1} {vdd} {off_1+50n} 0
-+ {lag_on_1} 0 {lag_on_1+50n} {vdd} {lag_off_1} {vdd} {lag_off_1+50n} 0
-+ {lag_on_31} 0 {lag_on_31+50n} {vdd})
-RENP ENPS ENP 1k
 VLSB LSBS 0 pwl(0 0 1u {vdd})
 RLSB LSBS LSB 1k
-VUPPER UPPERS 0 pwl(0 0 1u {vdd} {off_31+2u} {vdd} {off_31+2.01u} 0
-+ {lag_off_1+0.5u} 0 {lag_off_1+0.51u} {vdd})
+VUPPER UPPERS 0 pwl(0 0 1u {vdd} {off_31+2u} {vdd} {off_31+2.01u} 0)
 RUPPER UPPERS UPPER 1k
 VTL TLOWS 0 0
 RTL TLOWS TLOW 1k
 VTH THIGHS 0 pwl(0 0 1u {vdd})
 RTH THIGHS THIGH 1k
-VRST RSTS 0 pwl(0 0 1u {vdd} {lag_on_1-3u} {vdd} {lag_on_1-2.95u} 0
-+ {lag_off_1} 0 {lag_off_1+50n} {vdd} {lag_on_31-1u} {vdd} {lag_on_31-0.95u} 0)
-RRST RSTS RST 1k
 
 * BIAS
 IREF IREF_PIN 0 pwl(0 0 1u 3u)
@@ -64,11 +46,10 @@ RCMP ICMP 0 200k  ; comparator input
 RMON IMON 0 200k  ; supply monitor input
 
 * SUM
-* The integrator is held in reset while both paths are on, so SUM stays at VREF while both
-* taps drain into it.
+* The integrator is held in reset, so SUM stays at VREF while both taps drain into it.
 VREF VREF_SRC 0 pwl(0 0 1u {vdd/2})
 RREF VREF_SRC VREF 20
-XINT VDD 0 VREF SUM OUT RST LSB UPPER UPPER UPPER UPPER IINT integrator
+XINT VDD 0 VREF SUM OUT THIGH LSB UPPER UPPER UPPER UPPER IINT integrator
 VMSN SUM SUMN 0
 VMSP SUMP SUM 0
 
@@ -85,9 +66,9 @@ XSN VDD 0 COMN TAPN MAINN SUMN EN IRN TLOW TLOW TLOW TLOW THIGH splitter_n
 XBN VDD 0 TAPN MAINN ELECN EN IBN booster_n
 
 * SOURCE PATH
-XDP VDD 0 COMP IDP ENP LSB UPPER UPPER UPPER UPPER dac_p
-XSP VDD 0 COMP TAPP MAINP SUMP ENP IRP TLOW TLOW TLOW TLOW THIGH splitter_p
-XBP VDD 0 TAPP MAINP ELECP ENP IBP booster_p
+XDP VDD 0 COMP IDP EN LSB UPPER UPPER UPPER UPPER dac_p
+XSP VDD 0 COMP TAPP MAINP SUMP EN IRP TLOW TLOW TLOW TLOW THIGH splitter_p
+XBP VDD 0 TAPP MAINP ELECP EN IBP booster_p
 
 * SOLVER
 * The off trim stacks leave nodes held only by leakage, which the shunt makes solvable.

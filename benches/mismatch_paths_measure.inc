@@ -3,11 +3,10 @@
 * currents, VMEN and VMEP the electrode currents, all positive while a path is on.
 * Each code has an on window (enable to the end of the read) and an off window
 * (2 us after the enable falls). The deck sets on_31, off_31, on_1 and off_1. Edge charges are what each current carries in
-* its windows beyond its settled value. The lag windows start at lag_on_CODE with the
-* integrator integrating the source tap alone, and last 4 steps of lag_step_CODE.
+* its windows beyond its settled value.
 .control
-save v(tapn) v(mainn) v(tapp) v(mainp) v(sum) v(vref) v(out) i(vmsn) i(vmen) i(vmsp) i(vmep)
-let t_end = max(off_1 + 2u, max(lag_on_1 + 4*lag_step_1, lag_on_31 + 4*lag_step_31) + 0.2u)
+save v(tapn) v(mainn) v(tapp) v(mainp) v(sum) v(vref) i(vmsn) i(vmen) i(vmsp) i(vmep)
+let t_end = off_1 + 2u
 tran 0.2u $&t_end
 let tap_n = i(vmsn)
 let elec_n = i(vmen)
@@ -16,8 +15,6 @@ let elec_p = i(vmep)
 let offset_n = v(tapn) - v(mainn)
 let offset_p = v(tapp) - v(mainp)
 let sum_error = v(sum) - v(vref)
-let record = v(out) - v(sum)
-let tap_in = i(vmsp) - i(vmsn)
 
 let codes = vector(2)
 let codes[0] = 31
@@ -28,12 +25,6 @@ let t_on[1] = on_1
 let t_off = vector(2)
 let t_off[0] = off_31
 let t_off[1] = off_1
-let t_lag = vector(2)
-let t_lag[0] = lag_on_31
-let t_lag[1] = lag_on_1
-let lag_steps = vector(2)
-let lag_steps[0] = lag_step_31
-let lag_steps[1] = lag_step_1
 let case = 0
 while case < 2
   let code = codes[case]
@@ -125,52 +116,6 @@ while case < 2
     end
   end
 
-  * SUM LAG
-  * On a steady ramp the integrator's input lags, so part of the source tap's charge sits
-  * on the unselected units and SUM's own capacitance rather than on the feedback
-  * capacitance. That charge is read 2, 3 and 4 steps after the source turns on and
-  * carried to its settled value by Aitken's rule, which is exact for one time constant.
-  * A lag that settles by less than a factor of 0.8 a step stops the run.
-  let lag_on = t_lag[case]
-  let lag_step = lag_steps[case]
-  let lag_before = lag_on - 0.5u
-  meas tran record_before avg record from=$&lag_before to=$&lag_on
-  let lag = vector(3)
-  let step = 0
-  while step < 3
-    * A failed measure keeps its old value, so each starts from 1 C and 1 kV
-    let lag_at = lag_on + (step + 2)*lag_step
-    let lag_charge = 1
-    let lag_record = 1e3
-    meas tran lag_charge integ tap_in from=$&lag_on to=$&lag_at
-    meas tran lag_record find record at=$&lag_at
-    if lag_charge = 1
-      echo "no lag reading at code $&code"
-      quit 1
-    end
-    if lag_record = 1e3
-      echo "no lag reading at code $&code"
-      quit 1
-    end
-    let lag[step] = lag_charge + cap*(lag_record - record_before)
-    let step = step + 1
-  end
-  let lag_first = lag[1] - lag[0]
-  let lag_second = lag[2] - lag[1]
-  let lag_settled = lag[2]
-  if abs(lag_second) > 1e-17
-    let lag_ratio = lag_second/lag_first
-    if lag_ratio < 0
-      echo "lag not settled at code $&code"
-      quit 1
-    end
-    if lag_ratio > 0.8
-      echo "lag not settled at code $&code"
-      quit 1
-    end
-    let lag_settled = lag[2] + lag_second*lag_ratio/(1 - lag_ratio)
-  end
-
   * FIGURES
   echo "cap_$&code = $&cap"
   echo "tap_n_$&code = $&tap_n_ss"
@@ -187,7 +132,6 @@ while case < 2
   echo "edge_elec_n_off_$&code = $&elec_n_off"
   echo "edge_tap_p_off_$&code = $&tap_p_off"
   echo "edge_elec_p_off_$&code = $&elec_p_off"
-  echo "lag_$&code = $&lag_settled"
   let case = case + 1
 end
 .endc

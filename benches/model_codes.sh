@@ -12,7 +12,7 @@ bash "$root/benches/spiceinit.sh" "$run"
 cd "$run"
 
 # BLOCK RUNS AT 3.3 V
-for part in paths comparator; do
+for part in paths comparator lag; do
   sed 's/^\.param vdd=2\.9$/.param vdd=3.3/' "$root/benches/mismatch_$part.sp" > "$part.sp"
   grep -q '^\.param vdd=3\.3$' "$part.sp" || { echo "no supply parameter in mismatch_$part.sp"; exit 1; }
   timeout 1200 ngspice -b "$part.sp" > "$part.log" 2>&1
@@ -21,7 +21,7 @@ for part in paths comparator; do
     exit 1
   fi
 done
-cat paths.log comparator.log > figures.txt
+cat paths.log comparator.log lag.log > figures.txt
 
 # MODEL AT EVERY CODE
 figure() {
@@ -33,7 +33,7 @@ figure() {
 # document's tt row.
 recorded() {
   if [ "$1" = 31 ]; then
-    sed -n -E 's/^\| tt \| ([-+0-9.]+) \|.*/\1/p' "$root/doc/model.md"
+    sed -n -E 's/^\| tt \| ([-+0-9.]+) \|.*/\1/p' "$root/doc/model.md" | head -n 1
   else
     awk -F' *\\| *' -v code="$1" '$2 == code { print $6 }' "$root/doc/notes/code-runs.md"
   fi
@@ -84,8 +84,8 @@ kept=$(sed -n '/^## Missing term/,$p' "$root/doc/notes/model-codes.md" 2>/dev/nu
   echo
   echo "Written by \`make model-codes\` (benches/model_codes.sh) from its last run, and committed with it."
   echo
-  echo "The channel model takes its parameters from the block runs of the output paths and the"
-  echo "comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one"
+  echo "The channel model takes its parameters from the block runs of the output paths, the"
+  echo "comparator and the integrator's lag at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one"
   echo "cycle at each code. The transistor column is the whole channel at the same corner and trim,"
   echo "from the runs of \`make codes\` at codes 1 to 16 (schematic splitters with the"
   echo "extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores), taken from their"

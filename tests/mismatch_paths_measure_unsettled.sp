@@ -4,12 +4,7 @@ mismatch path figures with MAIN_P still moving at code 1, which must stop the ru
 .csparam off_31={off_31}
 .csparam on_1={on_1}
 .csparam off_1={off_1}
-.param lag_on_1=55u lag_step_1=2u lag_on_31=66u lag_step_31=1u
-.csparam lag_on_1={lag_on_1}
-.csparam lag_step_1={lag_step_1}
-.csparam lag_on_31={lag_on_31}
-.csparam lag_step_31={lag_step_31}
-.param drift=30u sum_shift=0 tau_1=3.5u
+.param drift=30u sum_shift=0
 .include tests/cases/mismatch_paths_standin.inc
 .include benches/mismatch_paths_measure.inc
 .end

@@ -2,9 +2,8 @@
 * Each current is its settled value times one shape: 1.5 for the first 1 us after
 * the enable, 1.0 to the enable's fall, then 0.3 for 0.1 us. Against the settled
 * value, the on window carries 0.495 us and the off window 0.038 us of current.
-* The deck sets on_31, off_31, on_1, off_1, the lag windows, drift (MAIN_P moves by it
-* over the last 6 us of code 1), sum_shift (SUM against VREF) and the lag's time constant
-* at code 1 (tau_1).
+* The deck sets on_31, off_31, on_1, off_1, drift (MAIN_P moves by it over the
+* last 6 us of code 1) and sum_shift (SUM against VREF).
 .param tap_n_31=0.7u elec_n_31=92.3u tap_p_31=0.72u elec_p_31=92u
 .param tap_n_1=22n elec_n_1=2.978u tap_p_1=23n elec_p_1=2.95u
 
@@ -24,22 +23,6 @@ xtp sp shape_source value_31={tap_p_31} value_1={tap_p_1}
 vmsp sp 0 0
 xep ep shape_source value_31={elec_p_31} value_1={elec_p_1}
 vmep ep 0 0
-
-* LAG WINDOWS
-* The source tap alone carries lag_tap_CODE. Of its charge, lag_CODE (1 - exp(-t / tau))
-* stays off the feedback capacitance, and the rest lowers OUT - SUM from 0.1 V. The
-* record holds its last value after each window. The current's corners at the read
-* times put time points there.
-.param lag_tap_1=23n lag_tap_31=0.72u lag_1=90f lag_31=-4f tau_31=0.6u
-.param lag_off_1={lag_on_1+4*lag_step_1} lag_off_31={lag_on_31+4*lag_step_31}
-ilag1 0 sp pwl(0 0 {lag_on_1} 0 {lag_on_1+1n} {lag_tap_1} {lag_on_1+2*lag_step_1} {lag_tap_1}
-+ {lag_on_1+3*lag_step_1} {lag_tap_1} {lag_off_1} {lag_tap_1} {lag_off_1+1n} 0)
-ilag31 0 sp pwl(0 0 {lag_on_31} 0 {lag_on_31+1n} {lag_tap_31} {lag_on_31+2*lag_step_31} {lag_tap_31}
-+ {lag_on_31+3*lag_step_31} {lag_tap_31} {lag_off_31} {lag_tap_31} {lag_off_31+1n} 0)
-bout out sum v = {0.1
-+ - (time > lag_on_1 ? (lag_tap_1*(min(time, lag_off_1) - lag_on_1 - 0.5n)
-+     - lag_1*(1 - exp(-(min(time, lag_off_1) - lag_on_1)/tau_1)))/2.5p : 0)
-+ - (time > lag_on_31 ? (lag_tap_31*(time - lag_on_31 - 0.5n) - lag_31*(1 - exp(-(time - lag_on_31)/tau_31)))/77.5p : 0)}
 
 * OFFSETS
 * TAP_N - MAIN_N is +0.3 mV and TAP_P - MAIN_P is -0.2 mV.

@@ -1,15 +1,0 @@
-mismatch path figures with a lag that settles by a factor of 0.9 a step, which must stop the run
-.param on_31=10u off_31=22u on_1=26u off_1=50u
-.csparam on_31={on_31}
-.csparam off_31={off_31}
-.csparam on_1={on_1}
-.csparam off_1={off_1}
-.param lag_on_1=55u lag_step_1=2u lag_on_31=66u lag_step_31=1u
-.csparam lag_on_1={lag_on_1}
-.csparam lag_step_1={lag_step_1}
-.csparam lag_on_31={lag_on_31}
-.csparam lag_step_31={lag_step_31}
-.param drift=0 sum_shift=0 tau_1=19u
-.include tests/cases/mismatch_paths_standin.inc
-.include benches/mismatch_paths_measure.inc
-.end

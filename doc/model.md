@@ -1,6 +1,6 @@
 # Channel model
 
-The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs of the mismatch command (the paths deck, the comparator deck and the electrode monitor deck) at the corner in question, and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
+The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs at the corner in question (the paths deck, the comparator deck, the electrode monitor deck and the lag deck), and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
 
 ## Equations
 
@@ -10,6 +10,10 @@ Each code-dependent figure is a straight line through its values at codes 1 and 
 - The tap current is I_tap(k) = s D(k) + I_b. The share s and the fixed current I_b are fitted exactly through codes 1 and 31. I_b stands for the booster offset, which moves a fixed current between the main branch and the tap at every code. The electrode current is D(k) - I_tap(k).
 - The record is a charge q on the feedback capacitance C(k), so OUT - SUM = q / C(k). The N tap raises it and the P tap lowers it. While the integrator reset is closed, q is 0, and when it opens q starts from the injection charge.
 - While the source path runs with the integrator open, SUM lags the ramp by a millivolt or two, so the unselected units and SUM's own capacitance hold part of the P tap's charge (the lag, L(k), about 90 fC at code 1). L(k) is added to q at the anodic turn-on and taken off again at the turn-off, so the comparator trips L(k) / I_tap later. The sink phase has the opposite lag, which returns to the record in the gap and leaves nothing at the trip, so it is left out.
+
+The lag pair comes from the lag deck (benches/mismatch_lag.sp), which runs the source path alone into the open integrator at code 31 and then at code 1, with the sink path off. It reads the held charge 2, 3 and 4 steps into each window (steps of 1 us at code 31 and 4 us at code 1) and carries it to its settled value by Aitken's rule. The deck costs about 40 CPU seconds at tt, at 3.3 V as at 2.9 V, against 55 for the paths deck. The channel bench, `make model-codes` and the model_blocks test run it.
+
+The mismatch command leaves the lag deck out, because mismatch moves the integrator's dynamics little and the deck would add about 20 CPU minutes over 30 samples. Its model takes the lag pair as zero. At tt, 2.9 V without mismatch the deck gives lag_31 = -2.4 fC and lag_1 = 89 fC. Without them the residual at code 31 is 0.3 pC less negative (-0.0107 nC against -0.0111 nC), and at code 1 the residual is 11.7 pC lower and the anodic phase 3.84 us shorter (99.15 us against 102.99 us).
 - The comparator trips when q falls to C V_os. The crossing is planned from the slope of q, and the latch clears comparator_delay later, which turns DAC_P off at once.
 - The edge charges enter as steps at each enable edge. A cathodic edge takes its electrode charge from the electrode and adds its tap charge to the record. An anodic edge gives its electrode charge to the electrode and takes its tap charge from the record. The step at the anodic turn-on (design review, R17) is in edge_elec_p_on and edge_tap_p_on.
 - Over an interval Δ with current i, v_ch goes to v_ch e^(-x) + i R_F (1 - e^(-x)), with x = Δ / (R_F C_H). v_elec = v_ch + R_S i.
@@ -47,7 +51,7 @@ The file is given by +figures=PATH. Lines of the form `name = value` are figures
 | edge_tap_n_on_CODE and the like | charge beyond the settled current at each enable edge | C |
 | comparator_offset | OUT - SUM at the trip, positive when it trips early | V |
 | comparator_delay | from the crossing to the latch output falling | s |
-| lag_CODE (optional, both or neither) | source tap charge held off the feedback capacitance on a settled ramp, positive when the record falls less than the tap charge | C |
+| lag_CODE (optional, both or neither) | source tap charge held off the feedback capacitance on a settled ramp, positive when the record falls less than the tap charge (the lag deck) | C |
 | injection_CODE (optional, both or neither) | charge left on the feedback capacitance when the reset opens, positive in the direction of the cathodic record | C |
 | above_on_mv, above_off_mv, below_on_mv, below_off_mv (optional, all four or none) | monitor edges as distances from VREF, positive on the edge's own side (the monitor deck) | mV |
 | rs, ch, rf (optional) | electrode, 8 kOhm, 200 nF and 100 MOhm when absent | Ohm, F |
@@ -98,7 +102,15 @@ The channel bench runs the block runs at its corner, feeds them to the model and
 | ss_cold | -0.0147 | -0.0147 | -0.0001 | -7.40 |
 | ff_hot | -0.0091 | -0.0033 | +0.0058 | -1.68 |
 
-The limit of model_agreement is 0.05 nC. These rows are from before the lag figures. The lag at code 31 is about -1 fC at tt (3.3 V), which moves the model's residual at full scale by about -0.15 pC. The model has no block run of the integrator's reset injection yet, so it takes that charge as zero, and the differences above bound what it leaves out together with the edges that the block runs take from a 1 kOhm enable rather than from the latch.
+The limit of model_agreement is 0.05 nC. These rows are from before the lag figures. The block runs with the lag deck were then run at each corner by `signoff sim` (the channel bench's cells and settings, extracted splitter cores), and the model's cycle at code 31 on their figures gives the following.
+
+| Corner | lag_31 (fC) | lag_1 (fC) | Transistors (nC) | Model (nC) | Model without the lag (nC) | Model less transistors (nC) |
+|---|---|---|---|---|---|---|
+| tt | -1.1 | 87.5 | -0.0115 | -0.0081 | -0.0079 | +0.0034 |
+| ss_cold | -5.5 | 92.9 | -0.0147 | -0.0154 | -0.0147 | -0.0007 |
+| ff_hot | 0.0 | 84.7 | -0.0091 | -0.0033 | -0.0033 | +0.0058 |
+
+The model has no block run of the integrator's reset injection yet, so it takes that charge as zero, and the differences above bound what it leaves out together with the edges that the block runs take from a 1 kOhm enable rather than from the latch.
 
 The figures below come from the model at commit ad235c6 on figure files copied from the block-run logs, beside the closed-form charge balance that the mismatch command used before the model took it over, on the same files. The nominal file is from the paths and comparator decks at tt, 3.3 V, 27 C without mismatch, and the sample file is from sample 1 of the 300-sample mismatch run at tt, 2.9 V.
 
@@ -132,6 +144,6 @@ tests/model_test.py runs the testbenches on the equal-share case (tests/cases/mo
 
 tests/model_watchdog_tb.sv stops the clock for 20 us in the anodic phase and checks that DAC_P turns off 8.09 us after the last heartbeat edge, comes back with the next one, that the cycle still balances and ends with FAULT, and that a stop in idle is not flagged.
 
-tests/model_blocks.sh runs the paths and comparator decks as they stand (tt, 2.9 V, 27 C, schematic splitters, no mismatch), the centre of the mismatch row, and the model at codes 31 and 1. Untrimmed, the cycle must end by the comparator with a residual within 0.1 nC, code 1 must last 90 us to 110 us, and both boosters must hold their systematic offsets within 0.5 mV. It gives -0.011 nC, 99.15 us and offsets under 3 uV. The planted fault booster_p_load_length (one degeneration resistor of booster_p's load at 690 um instead of 960 um) moves booster_offset_p_mv to -10.6 mV, the residual to -0.58 nC and code 1 to 35 us, and this test fails on all three.
+tests/model_blocks.sh runs the paths, comparator and lag decks as they stand (tt, 2.9 V, 27 C, schematic splitters, no mismatch), the centre of the mismatch row, and the model at codes 31 and 1. Untrimmed, the cycle must end by the comparator with a residual within 0.1 nC, code 1 must last 90 us to 110 us, and both boosters must hold their systematic offsets within 0.5 mV. It gives -0.011 nC, 102.99 us and offsets under 3 uV. The planted fault booster_p_load_length (one degeneration resistor of booster_p's load at 690 um instead of 960 um) moves booster_offset_p_mv to -10.6 mV, the residual to -0.58 nC and code 1 to 35 us, and this test fails on all three.
 
 `make model-codes` runs the same block decks at 3.3 V and the model at every code, beside the transistor runs (note "Model residual at every code").

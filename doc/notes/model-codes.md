@@ -2,8 +2,8 @@
 
 Written by `make model-codes` (benches/model_codes.sh) from its last run, and committed with it.
 
-The channel model takes its parameters from the block runs of the output paths and the
-comparator at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one
+The channel model takes its parameters from the block runs of the output paths, the
+comparator and the integrator's lag at tt (3.3 V, 27 C), schematic splitters, no mismatch, trim 16, and runs one
 cycle at each code. The transistor column is the whole channel at the same corner and trim,
 from the runs of `make codes` at codes 1 to 16 (schematic splitters with the
 extracted bus wiring) and from the channel bench at code 31 (extracted splitter cores), taken from their
@@ -12,39 +12,39 @@ Codes without a transistor run are marked as not run.
 
 | Code | Model residual (nC) | Model anodic (us) | Ended by comparator | Transistor residual (nC) | Model less transistors (pC) |
 |---|---|---|---|---|---|
-| 1 | 0.00810912 | 103.233 | 1 | 0.00687425 | +1.2 |
-| 2 | 0.00759124 | 100.844 | 1 | 0.00560942 | +2.0 |
-| 3 | 0.00707644 | 100.047 | 1 | not run |  |
-| 4 | 0.00656241 | 99.6475 | 1 | 0.00275074 | +3.8 |
-| 5 | 0.00604867 | 99.408 | 1 | not run |  |
-| 6 | 0.0055351 | 99.2483 | 1 | not run |  |
-| 7 | 0.00502162 | 99.1342 | 1 | not run |  |
-| 8 | 0.0045082 | 99.0486 | 1 | -0.00237802 | +6.9 |
-| 9 | 0.00399479 | 98.982 | 1 | not run |  |
-| 10 | 0.00348143 | 98.9288 | 1 | not run |  |
-| 11 | 0.00296809 | 98.8852 | 1 | not run |  |
-| 12 | 0.00245474 | 98.8489 | 1 | not run |  |
-| 13 | 0.00194141 | 98.8181 | 1 | not run |  |
-| 14 | 0.00142811 | 98.7918 | 1 | not run |  |
-| 15 | 0.000914763 | 98.769 | 1 | not run |  |
-| 16 | 0.0004015 | 98.749 | 1 | -0.00815066 | +8.6 |
-| 17 | -0.000111845 | 98.7314 | 1 | not run |  |
-| 18 | -0.000625092 | 98.7157 | 1 | not run |  |
-| 19 | -0.00113839 | 98.7017 | 1 | not run |  |
-| 20 | -0.00165173 | 98.6891 | 1 | not run |  |
-| 21 | -0.00216498 | 98.6776 | 1 | not run |  |
-| 22 | -0.00267826 | 98.6673 | 1 | not run |  |
-| 23 | -0.00319157 | 98.6578 | 1 | not run |  |
-| 24 | -0.00370484 | 98.6491 | 1 | not run |  |
-| 25 | -0.0042181 | 98.6411 | 1 | not run |  |
-| 26 | -0.00473141 | 98.6337 | 1 | not run |  |
-| 27 | -0.00524467 | 98.6269 | 1 | not run |  |
-| 28 | -0.005758 | 98.6206 | 1 | not run |  |
-| 29 | -0.00627127 | 98.6147 | 1 | not run |  |
-| 30 | -0.00678451 | 98.6091 | 1 | not run |  |
-| 31 | -0.0072978 | 98.604 | 1 | -0.0115 | +4.2 |
+| 1 | 0.00711123 | 102.913 | 1 | 0.00687425 | +0.2 |
+| 2 | 0.00662689 | 100.689 | 1 | 0.00560942 | +1.0 |
+| 3 | 0.00614539 | 99.9465 | 1 | not run |  |
+| 4 | 0.00566461 | 99.5749 | 1 | 0.00275074 | +2.9 |
+| 5 | 0.00518411 | 99.3519 | 1 | not run |  |
+| 6 | 0.00470376 | 99.2032 | 1 | not run |  |
+| 7 | 0.0042235 | 99.097 | 1 | not run |  |
+| 8 | 0.0037433 | 99.0173 | 1 | -0.00237802 | +6.1 |
+| 9 | 0.0032631 | 98.9554 | 1 | not run |  |
+| 10 | 0.00278296 | 98.9058 | 1 | not run |  |
+| 11 | 0.00230279 | 98.8652 | 1 | not run |  |
+| 12 | 0.00182266 | 98.8314 | 1 | not run |  |
+| 13 | 0.00134256 | 98.8028 | 1 | not run |  |
+| 14 | 0.000862453 | 98.7783 | 1 | not run |  |
+| 15 | 0.000382344 | 98.757 | 1 | not run |  |
+| 16 | -9.77764e-05 | 98.7384 | 1 | -0.00815066 | +8.1 |
+| 17 | -0.000577824 | 98.722 | 1 | not run |  |
+| 18 | -0.00105792 | 98.7074 | 1 | not run |  |
+| 19 | -0.00153803 | 98.6944 | 1 | not run |  |
+| 20 | -0.00201814 | 98.6826 | 1 | not run |  |
+| 21 | -0.00249823 | 98.672 | 1 | not run |  |
+| 22 | -0.00297825 | 98.6623 | 1 | not run |  |
+| 23 | -0.00345834 | 98.6535 | 1 | not run |  |
+| 24 | -0.00393843 | 98.6454 | 1 | not run |  |
+| 25 | -0.00441852 | 98.638 | 1 | not run |  |
+| 26 | -0.00489862 | 98.6311 | 1 | not run |  |
+| 27 | -0.0053787 | 98.6248 | 1 | not run |  |
+| 28 | -0.0058587 | 98.6189 | 1 | not run |  |
+| 29 | -0.00633881 | 98.6134 | 1 | not run |  |
+| 30 | -0.00681887 | 98.6082 | 1 | not run |  |
+| 31 | -0.00729893 | 98.6034 | 1 | -0.0115 | +4.2 |
 
-Run: `make model-codes` on commit 11721b4, finished 2026-12-24 15:40 UTC.
+Run: `make model-codes` on commit 5a460ab, finished 2026-12-24 16:08 UTC.
 
 ## Missing term
 
@@ -54,6 +54,6 @@ The model less the transistors is -11.2 pC at code 1, -10.1 pC at code 2, -7.4 p
 
 2. A cycle of the paths deck itself at code 1 (3.3 V, trim 16), with the integrator released 1 us before a 100 us sink phase, 10 us of gap and the source path on, each path on its own 1 kOhm enable, and the phase read where OUT - SUM falls through the comparator offset (-0.075 mV) with no comparator delay. It gives +10.9 pC and an anodic width of 104.1 us, against -4.5 pC and 99.1 us from the model on the same figures with the delay set to zero. So the term lies in the paths and the integrator while it integrates, which the block runs never see because they hold the integrator in reset. At the crossing SUM sits 1.66 mV above its level before the release, because OUT is falling at 9.3 mV/us, and the 75 pF of unselected units hold 125 fC of the source tap's charge. The record on the feedback capacitance therefore reaches the comparator's offset only after about 5.3 us more of the source phase (125 fC at 23.3 nA). The N tap's 2.297 pC and the P tap's 2.422 pC up to the crossing differ by that charge. As a model term, (cap_31 - C(code)) times the lag of SUM during the source phase gives +16.3 pC at code 1 and +8.2 pC at code 16. The first is near the difference, but the code-16 run has the model 2.4 pC high already, so the same fit through codes 1 and 31 misses a second term at the middle codes. The cathodic charges of the transistor runs at codes 2 to 16 also lie 0.8 % to 1.2 % above the straight line through codes 1 and 31 that the model takes for the DAC current.
 
-3. The lag as a figure of the paths deck. A probe of the integrator alone (3.3 V, source path only, reset opened ahead of the tap) read the charge the P tap has delivered less the change of the record on the feedback capacitance, which is the charge held on the unselected units and on SUM. On a settled ramp it is 89 fC at code 1, 81 fC at code 4, 67 fC at code 8, 43 fC at code 16 and -4 fC at code 31, so a straight line through codes 1 and 31 meets codes 4, 8 and 16 within 1 fC. SUM lags the ramp by 1.2 mV at code 1 and 2.2 mV at code 16. The paths deck now reads this charge at codes 1 and 31 (lag_1 and lag_31) and the model holds it off the record while the source runs. On the deck's own figures (lag_1 = 95 fC, lag_31 = -1.2 fC) the table above gives +1.2, +2.0, +3.8, +6.9, +8.6 and +4.2 pC at codes 1, 2, 4, 8, 16 and 31, and the anodic widths of codes 2 to 16 agree with the transistor runs within 0.2 us. Codes 8 and 16 remain outside 5 pC.
+3. The lag as a figure of the paths deck. A probe of the integrator alone (3.3 V, source path only, reset opened ahead of the tap) read the charge the P tap has delivered less the change of the record on the feedback capacitance, which is the charge held on the unselected units and on SUM. On a settled ramp it is 89 fC at code 1, 81 fC at code 4, 67 fC at code 8, 43 fC at code 16 and -4 fC at code 31, so a straight line through codes 1 and 31 meets codes 4, 8 and 16 within 1 fC. SUM lags the ramp by 1.2 mV at code 1 and 2.2 mV at code 16. The lag deck reads this charge at codes 1 and 31 (lag_1 and lag_31) and the model holds it off the record while the source runs. On its figures (lag_1 = 87.5 fC, lag_31 = -1.3 fC) the table above gives +0.2, +1.0, +2.9, +6.1, +8.1 and +4.2 pC at codes 1, 2, 4, 8, 16 and 31, and the anodic widths of codes 1 to 16 agree with the transistor runs within 0.2 us. Codes 8 and 16 remain outside 5 pC. The lag windows were first part of the paths deck, where the reset opened only 3 us ahead of the code-1 window and lag_1 = 95 fC carried about 8 fC of the record's own settling (note "Lag windows of the integrator"). That figure put every difference 0.5 pC to 1 pC higher (+1.2, +2.0, +3.8, +6.9 and +8.6 pC at codes 1 to 16).
 
 A transient of the paths deck at every binary code (3.3 V, the deck's own windows) puts its figures into the closed-form charge balance in place of the straight lines. The cathodic charges then meet the transistor runs within 0.05 % at codes 2 to 16, but the residual moves by only +0.2, -0.2, -1.3 and -1.7 pC at codes 2, 4, 8 and 16. All of that comes from the edge charges, since the settled currents alone move it by 0.02 pC at most. The DAC's departure from the straight line is therefore not the second term. About 5 pC at codes 8 and 16 is still unexplained. It is not in the paths, the lag or the integrator's injection, and the next candidates are the channel's own enables (the latch rather than a 1 kOhm drive) and the extracted bus wiring that the code runs carry and the block runs do not.
