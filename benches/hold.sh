@@ -11,10 +11,14 @@ ln -sfn "$root" root
 sed -e 's|^\.include circuits/stim_channel\.spice|.include root/circuits/stim_channel.spice|' \
     -e 's|\$ROOT|./root|g' "$root/benches/hold.sp" > hold_source.sp
 bash "$root/benches/corner_deck.sh" hold_source.sp hold.sp
-# A start voltage given with --at comes in the header, ahead of the deck's default
-if [ -n "${SIGNOFF_START_MV:-}" ]; then
-  sed -i '/^\.param start_mv=/d' hold.sp
-fi
+# A start voltage or stop time given with --at comes in the header, ahead of the
+# deck's own default, which would otherwise win
+for name in start_mv tstop; do
+  value=$(printenv "SIGNOFF_${name^^}")
+  if [ -n "$value" ]; then
+    sed -i "s/^\.param $name=.*/.param $name=$value/" hold.sp
+  fi
+done
 
 timeout 6000 ngspice -b hold.sp > hold.log 2>&1
 if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!|[Tt]ransient op|source stepping failed' hold.log; then
