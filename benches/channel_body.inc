@@ -1,6 +1,6 @@
 * CHANNEL BENCH BODY
 * Shared by the channel bench and the own tests that run the whole channel.
-.param code=31
+.param code=31 insert=0
 .param ch=200n
 .param tramp=10u tclk=50u trst=60u tstart=65u tstop=315u
 .param treset=1
@@ -27,6 +27,8 @@ vrst rst_src 0 pwl(0 0 {trst} 0 {trst+2n} {vddd} {treset} {vddd} {treset+2n} 0 {
 rrst rst_src rst_n 200
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vddd} {tstart+2u} {vddd} {tstart+2.002u} 0)
 rstart start_src start 200
+vinsert insert_src 0 {vddd*insert}
+rinsert insert_src insert_en 1k
 .include benches/code_trim.inc
 
 * ELECTRODE
@@ -38,8 +40,9 @@ rret vret vref 0.1
 
 * CHANNEL
 xdut vdd 0 vddd iref_pin vref elec clk rst_n start c0 c1 c2 c3 c4
-+ tn0 tn1 tn2 tn3 tn4 tp0 tp1 tp2 tp3 tp4 fault busy stim_channel
++ tn0 tn1 tn2 tn3 tn4 tp0 tp1 tp2 tp3 tp4 fault busy insert_en held stim_channel
 cfault fault 0 50f
 cbusy busy 0 50f
+cheld held 0 50f
 
 .option method=gear reltol=1e-4 klu

@@ -12,23 +12,28 @@ module sequencer_reset_tb;
   logic [4:0] code = 5'd9;
   logic       latch_q = 1'b0;
   logic       clock_stopped = 1'b0;
+  logic       insert_en = 1'b0;
+  logic       above = 1'b0;
+  logic       below = 1'b0;
 
   // Both instances power up with every register unknown. The first is cleared by por_n, the
   // second never sees por_n and relies on RST_N with the clock running.
-  logic [11:0] por_outputs, reset_outputs;
+  logic [14:0] por_outputs, reset_outputs;
 
   sequencer u_por (
-    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped,
-    .code_q(por_outputs[11:7]), .cathodic_on(por_outputs[6]), .anodic_set(por_outputs[5]),
-    .anodic_stop(por_outputs[4]), .int_reset(por_outputs[3]), .busy(por_outputs[2]),
-    .fault(por_outputs[1]), .heartbeat(por_outputs[0])
+    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped, .insert_en, .above, .below,
+    .code_q(por_outputs[14:10]), .cathodic_on(por_outputs[9]), .anodic_set(por_outputs[8]),
+    .anodic_stop(por_outputs[7]), .int_reset(por_outputs[6]), .busy(por_outputs[5]),
+    .fault(por_outputs[4]), .heartbeat(por_outputs[3]), .mon_en(por_outputs[2]),
+    .insert_p(por_outputs[1]), .held(por_outputs[0])
   );
 
   sequencer u_reset (
-    .clk, .rst_n, .por_n(1'b1), .start, .code, .latch_q, .clock_stopped,
-    .code_q(reset_outputs[11:7]), .cathodic_on(reset_outputs[6]), .anodic_set(reset_outputs[5]),
-    .anodic_stop(reset_outputs[4]), .int_reset(reset_outputs[3]), .busy(reset_outputs[2]),
-    .fault(reset_outputs[1]), .heartbeat(reset_outputs[0])
+    .clk, .rst_n, .por_n(1'b1), .start, .code, .latch_q, .clock_stopped, .insert_en, .above, .below,
+    .code_q(reset_outputs[14:10]), .cathodic_on(reset_outputs[9]), .anodic_set(reset_outputs[8]),
+    .anodic_stop(reset_outputs[7]), .int_reset(reset_outputs[6]), .busy(reset_outputs[5]),
+    .fault(reset_outputs[4]), .heartbeat(reset_outputs[3]), .mon_en(reset_outputs[2]),
+    .insert_p(reset_outputs[1]), .held(reset_outputs[0])
   );
 
   // CLOCK
@@ -39,13 +44,13 @@ module sequencer_reset_tb;
   int unknown_outputs = 0;
   int failures = 0;
 
-  function automatic int unknown_bits(input logic [11:0] outputs);
+  function automatic int unknown_bits(input logic [14:0] outputs);
     int count = 0;
     foreach (outputs[i]) if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
 
-  task automatic count_unknown(input string name, input logic [11:0] outputs);
+  task automatic count_unknown(input string name, input logic [14:0] outputs);
     int count = unknown_bits(outputs);
     unknown_outputs += count;
     if (count == 0) begin
@@ -60,8 +65,9 @@ module sequencer_reset_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  task automatic pulse_start();
+  task automatic pulse_start(input logic [4:0] value = 5'd9);
     @(negedge clk);
+    code = value;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
@@ -69,7 +75,7 @@ module sequencer_reset_tb;
 
   // A cycle that no latch ever answers would end in the 3-clock fault; the latch follows
   // anodic_set and clears after 20 us.
-  always @(posedge por_outputs[5]) begin
+  always @(posedge por_outputs[8]) begin
     #300 latch_q = 1'b1;
     #20000 latch_q = 1'b0;
   end
@@ -139,6 +145,35 @@ module sequencer_reset_tb;
     clocks(300);
     count_unknown("clock returned after both resets", por_outputs);
     count_unknown("clock returned, no por_n", reset_outputs);
+
+    // POR AND RST_N IN HOLD, CLOCK RUNNING
+    // BELOW stays high, so HOLD runs source pulses until it is reset.
+    insert_en = 1'b1;
+    below = 1'b1;
+    clocks(3);
+    pulse_start(5'd0);
+    clocks(30);
+    count_unknown("in a source pulse of HOLD", por_outputs);
+    count_unknown("in a source pulse of HOLD, no por_n", reset_outputs);
+    @(negedge clk);
+    por_n = 1'b0;
+    clocks(3);
+    count_unknown("por_n low in HOLD, clock running", por_outputs);
+    @(negedge clk);
+    por_n = 1'b1;
+    clocks(5);
+    pulse_start(5'd0);
+    clocks(30);
+    @(negedge clk);
+    rst_n = 1'b0;
+    clocks(5);
+    count_unknown("RST_N low in HOLD", por_outputs);
+    count_unknown("RST_N low in HOLD, no por_n", reset_outputs);
+    @(negedge clk);
+    rst_n = 1'b1;
+    insert_en = 1'b0;
+    below = 1'b0;
+    clocks(5);
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset test: %0d checks failed", failures);

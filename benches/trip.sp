@@ -44,8 +44,9 @@ xbias vdd 0 iref_pin 0 idacp vdd ibstp 0 icmp 0 0 irepp bias
 xcmp vdd 0 sum out trip icmp comparator
 xlatch vdd 0 aset trip 0 rdy anodic_q anodic_off latch
 * The watchdog's timers are held empty by both heartbeat inputs at VDD and get
-* no current, so its gates pass and only their delay is in the path.
-xwd vdd 0 vdd vdd vdd vdd 0 anodic_off en_n anodic_on stop_flag clock_watchdog
+* no current, and INSB at VDD is insert_p low, so its gates pass and only their
+* delay is in the path.
+xwd vdd 0 vdd vdd vdd vdd 0 anodic_off vdd rdy en_n anodic_on stop_flag clock_watchdog
 xdacp vdd 0 com_p idacp anodic_on vdd vdd vdd vdd vdd dac_p
 xsplitp vdd 0 com_p tap_p main_p sum anodic_on irepp 0 0 0 0 trim_hi splitter_p
 xboostp vdd 0 tap_p main_p elec anodic_on ibstp booster_p

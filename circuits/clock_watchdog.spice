@@ -1,4 +1,4 @@
-.subckt clock_watchdog VDD VSS BEAT BEATB PB INTRST ENIN ANOFF ENOUT ANON FLAG
+.subckt clock_watchdog VDD VSS BEAT BEATB PB INTRST ENIN ANOFF INSB RDY ENOUT ANON FLAG
 
 * TIMERS
 * Each capacitor charges from a 0.25 uA copy of the monitor's PMOS bias and is
@@ -29,11 +29,23 @@ XEN ENB ENIN STOPB VDD VSS clock_watchdog_nand
 XEO ENOUT ENB VDD VSS clock_watchdog_drv
 
 * ANODIC ENABLE
-* ANON = NOR(ANOFF, STOP). The latch's QB arrives one stage after its core, so
-* the trip still passes two stages to the enable, as it did from Q.
-XANA ANON ANOFF VSS VSS sg13_hv_nmos w=4u l=0.45u
+* ANON = NOT(STOP + ANOFF * (INSB + RDYB)). The latch's QB arrives one stage
+* after its core, so the trip still passes two stages to the enable, as it did
+* from Q. INSB is low through a source pulse of the hold stage, which turns the
+* enable on with the latch clear, and STOP still holds it off.
+* ANOFF sits next to the output and the static INSB at the foot of the stack.
+* XANA is a little wider and XANI five times wider than the single 4 um
+* pull-down they replace, so the ANOFF-to-ANON fall is as fast as before.
+* The level shifter of insert_p can pull INSB low for a moment while VDD ramps
+* up, so RDYB keeps the foot on until the supply monitor is ready.
+XRDB RDYB RDY VDD VSS clock_watchdog_inv
+XANA ANON ANOFF AY VSS sg13_hv_nmos w=4.5u l=0.45u
+XANI AY INSB VSS VSS sg13_hv_nmos w=20u l=0.45u
+XANR AY RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XANB ANON STOP VSS VSS sg13_hv_nmos w=2u l=0.45u
 XAPA AX ANOFF VDD VDD sg13_hv_pmos w=16u l=0.4u
+XAPR AZ RDYB VDD VDD sg13_hv_pmos w=4u l=0.4u
+XAPI AX INSB AZ VDD sg13_hv_pmos w=4u l=0.4u
 XAPB ANON STOP AX VDD sg13_hv_pmos w=16u l=0.4u
 
 * STOP FLAG

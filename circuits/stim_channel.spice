@@ -2,14 +2,14 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4
 + TRIM_N0 TRIM_N1 TRIM_N2 TRIM_N3 TRIM_N4
 + TRIM_P0 TRIM_P1 TRIM_P2 TRIM_P3 TRIM_P4
-+ FAULT BUSY
++ FAULT BUSY INSERT_EN HELD
 
 * BIAS
 xbias VDD VSS IREF idacn idacp ibstn ibstp iint icmp imon irepn irepp bias
 
 * LOGIC INPUTS
-* CLK, RST_N, START and CODE go to the sequencer alone, so they enter it
-* through its input bridges with only their wire load.
+* CLK, RST_N, START, CODE and INSERT_EN go to the sequencer alone, so they
+* enter it through its input bridges with only their wire load.
 xwclk CLK VSS cparasitic c=20f
 xwrst RST_N VSS cparasitic c=20f
 xwstart START VSS cparasitic c=20f
@@ -18,16 +18,19 @@ xwc1 CODE1 VSS cparasitic c=20f
 xwc2 CODE2 VSS cparasitic c=20f
 xwc3 CODE3 VSS cparasitic c=20f
 xwc4 CODE4 VSS cparasitic c=20f
+xwins INSERT_EN VSS cparasitic c=20f
 
 * SEQUENCER
 * The d_cosim model (stim_sequencer) is defined by the deck, because the
 * compiled sequencer's path is only known there.
-aadc [CLK RST_N por_lv START CODE0 CODE1 CODE2 CODE3 CODE4 latch_lv stop_lv]
-+ [d_clk d_rst_n d_por_n d_start d_code0 d_code1 d_code2 d_code3 d_code4 d_latch d_stop] stim_adc
-aseq [d_clk d_rst_n d_por_n d_start d_code4 d_code3 d_code2 d_code1 d_code0 d_latch d_stop]
-+ [d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_cath d_aset d_astop d_intr d_busy d_fault d_beat] stim_sequencer
-adac [d_cq0 d_cq1 d_cq2 d_cq3 d_cq4 d_cath d_aset d_astop d_intr d_busy d_fault d_beat]
-+ [sq0 sq1 sq2 sq3 sq4 scath saset sastop sintr sbusy sfault sbeat] stim_dac
+aadc [CLK RST_N por_lv START CODE0 CODE1 CODE2 CODE3 CODE4 latch_lv stop_lv INSERT_EN above_lv below_lv]
++ [d_clk d_rst_n d_por_n d_start d_code0 d_code1 d_code2 d_code3 d_code4 d_latch d_stop d_insert d_above d_below]
++ stim_adc
+aseq [d_clk d_rst_n d_por_n d_start d_code4 d_code3 d_code2 d_code1 d_code0 d_latch d_stop d_insert d_above d_below]
++ [d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_cath d_aset d_astop d_intr d_busy d_fault d_beat d_mon d_insp d_held]
++ stim_sequencer
+adac [d_cq0 d_cq1 d_cq2 d_cq3 d_cq4 d_cath d_aset d_astop d_intr d_busy d_fault d_beat d_mon d_insp d_held]
++ [sq0 sq1 sq2 sq3 sq4 scath saset sastop sintr sbusy sfault sbeat smon sinsp sheld] stim_dac
 
 * A single threshold: a band between in_low and in_high passes each clock edge
 * through an unknown level, which Icarus takes as two rising edges.
@@ -47,6 +50,9 @@ xointr lintr sintr VDDD VSS sg13g2_buf_1
 xobusy BUSY sbusy VDDD VSS sg13g2_buf_1
 xofault FAULT sfault VDDD VSS sg13g2_buf_1
 xobeat lbeat sbeat VDDD VSS sg13g2_buf_1
+xomon lmon smon VDDD VSS sg13g2_buf_1
+xoinsp linsp sinsp VDDD VSS sg13g2_buf_1
+xoheld HELD sheld VDDD VSS sg13g2_buf_1
 
 * LEVEL SHIFTERS UP
 xlu0 VDD VDDD VSS lq0 cq0 cq0_n level_up
@@ -60,6 +66,8 @@ xluastop VDD VDDD VSS lastop astop astop_n level_up
 xluintr VDD VDDD VSS lintr intr intr_n level_up
 xlurst VDD VDDD VSS RST_N rstn_hv rstn_hv_n level_up
 xlubeat VDD VDDD VSS lbeat beat beat_n level_up
+xlumon VDD VDDD VSS lmon mon_en mon_en_n level_up
+xluinsp VDD VDDD VSS linsp insp insp_n level_up
 
 * SUPPLY MONITOR AND LEVEL SHIFTERS DOWN
 xmon VDD VSS VDDD imon rstn_hv cath intr rdy en_mon intrst mon_pb supply_monitor
@@ -70,9 +78,16 @@ xldrdy VDD VDDD VSS rdy por_lv level_down
 * Both enables pass through the watchdog, which holds them off while the
 * sequencer's heartbeat (CLK divided by 8) is stopped and leaves the latch set,
 * so the anodic phase resumes with the clock. The sequencer reads the latch
-* itself, not the gated enable.
-xwd VDD VSS beat beat_n mon_pb intrst en_mon anodic_off en_n anodic_on stop_flag clock_watchdog
+* itself, not the gated enable. A source pulse of the hold stage (insp_n low)
+* enters the anodic enable in the watchdog's gate and never passes the latch.
+xwd VDD VSS beat beat_n mon_pb intrst en_mon anodic_off insp_n rdy en_n anodic_on stop_flag clock_watchdog
 xldstop VDD VDDD VSS stop_flag stop_lv level_down
+
+* ELECTRODE MONITOR
+* Powered by the sequencer in the hold stage only
+xelmon VDD VSS ELEC VREF mon_pb mon_en mon_en_n above below electrode_monitor
+xldabove VDD VDDD VSS above above_lv level_down
+xldbelow VDD VDDD VSS below below_lv level_down
 
 * CATHODIC PATH
 xdacn VDD VSS com_n idacn en_n cq0 cq1 cq2 cq3 cq4 dac_n
@@ -109,4 +124,9 @@ xwanoff anodic_off VSS cparasitic c=20f
 xwenm en_mon VSS cparasitic c=20f
 xwbeat beat VSS cparasitic c=20f
 xwbeatn beat_n VSS cparasitic c=20f
+xwmon mon_en VSS cparasitic c=20f
+xwmonn mon_en_n VSS cparasitic c=20f
+xwinsp insp_n VSS cparasitic c=20f
+xwabove above VSS cparasitic c=20f
+xwbelow below VSS cparasitic c=20f
 .ends stim_channel

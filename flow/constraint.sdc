@@ -6,7 +6,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-set synchronous_inputs [get_ports {start code[*] rst_n latch_q clock_stopped}]
+set synchronous_inputs [get_ports {start code[*] rst_n latch_q clock_stopped insert_en above below}]
 set_input_delay -clock clk -max 300 $synchronous_inputs
 set_input_delay -clock clk -min 10 $synchronous_inputs
 

@@ -31,6 +31,11 @@ module sequencer (
   localparam logic [7:0] ARM_CLOCKS      = 8'd3;    // after the anodic_set clock
   localparam logic [7:0] TIMEOUT_CLOCKS  = 8'd150;  // from the rise of anodic_set
   localparam logic [7:0] DONE_CLOCKS     = 8'd2;
+  localparam logic [7:0] MONITOR_CLOCKS  = 8'd12;   // mon_en rise to the first capture
+  localparam logic [7:0] PULSE_CLOCKS    = 8'd20;
+  localparam logic [7:0] RECOVERY_CLOCKS = 8'd10;   // pulse end to the next capture
+  localparam logic [7:0] PULSE_LIMIT     = 8'd128;
+  localparam logic [4:0] PULSE_CODE      = 5'd2;
 
   // STATES
   localparam logic [3:0] IDLE     = 4'd0;
@@ -43,10 +48,18 @@ module sequencer (
   localparam logic [3:0] WATCH    = 4'd7;  // wait for the latch to be seen low
   localparam logic [3:0] STOP     = 4'd8;  // anodic_stop held
   localparam logic [3:0] DONE     = 4'd9;
+  localparam logic [3:0] MON_ON   = 4'd10;  // electrode monitor settling
+  localparam logic [3:0] SAMPLE   = 4'd11;
+  localparam logic [3:0] SINK     = 4'd12;  // cathodic_on pulse
+  localparam logic [3:0] SOURCE   = 4'd13;  // insert_p pulse
+  localparam logic [3:0] RECOVER  = 4'd14;
 
   logic [1:0] reset_sync;  // rst_n, low while reset is requested
   logic [1:0] latch_sync;
   logic [1:0] stop_sync;   // clock_stopped from the watchdog
+  logic [1:0] insert_sync;
+  logic [1:0] above_sync;
+  logic [1:0] below_sync;
   logic       start_last;
   logic [2:0] beat;
   // Keep the binary encoding, so that por_n clears the state register to IDLE and synthesis
@@ -56,23 +69,42 @@ module sequencer (
   logic [7:0] count, count_next;
   logic [4:0] code_next;
   logic       fault_next;
+  logic [7:0] pulses, pulses_next;  // pulses of this HOLD stage
+  logic       last_sink, last_sink_next;
+  logic       held_next;
   logic       int_release;  // int_reset inverted, so that por_n leaves the integrator in reset
 
+  // The HOLD states are listed because Icarus has no inside operator
+  function automatic logic in_hold(input logic [3:0] value);
+    return value == MON_ON || value == SAMPLE || value == SINK || value == SOURCE
+      || value == RECOVER;
+  endfunction
+
   logic reset_request, latch_seen, stop_seen, start_accepted;
+  logic insert_seen, above_seen, below_seen, hold_requested, holding_next, reversal;
 
   assign reset_request  = ~reset_sync[1];
   assign latch_seen     = latch_sync[1];
   assign stop_seen      = stop_sync[1];
+  assign insert_seen    = insert_sync[1];
+  assign above_seen     = above_sync[1];
+  assign below_seen     = below_sync[1];
   assign start_accepted = start & ~start_last & (code != 5'd0) & ~reset_request;
+  assign hold_requested = start & ~start_last & (code == 5'd0) & insert_seen & ~reset_request;
+  assign holding_next   = in_hold(state_next);
+  assign reversal       = pulses != 8'd0 && above_seen != last_sink;
   assign int_reset      = ~int_release;
   assign heartbeat      = beat[2];
 
   // NEXT STATE
   always_comb begin
-    state_next = state;
-    count_next = count + 8'd1;
-    code_next  = code_q;
-    fault_next = fault;
+    state_next     = state;
+    count_next     = count + 8'd1;
+    code_next      = code_q;
+    fault_next     = fault;
+    pulses_next    = pulses;
+    last_sink_next = last_sink;
+    held_next      = held;
 
     case (state)
       IDLE: begin
@@ -84,6 +116,12 @@ module sequencer (
           state_next = LOAD;
           code_next  = code;
           fault_next = 1'b0;
+          held_next  = 1'b0;
+        end else if (hold_requested) begin
+          state_next  = MON_ON;
+          code_next   = PULSE_CODE;
+          pulses_next = 8'd0;
+          held_next   = 1'b0;
         end
       end
 
@@ -153,8 +191,14 @@ module sequencer (
       // flag caught on that edge needs the second clock to pass the synchroniser.
       DONE: begin
         if (count == DONE_CLOCKS - 8'd1) begin
-          state_next = IDLE;
           count_next = 8'd0;
+          if (insert_seen && !reset_request) begin
+            state_next  = MON_ON;
+            code_next   = PULSE_CODE;
+            pulses_next = 8'd0;
+          end else begin
+            state_next = IDLE;
+          end
         end
         if (reset_request) begin
           code_next  = 5'd0;
@@ -162,11 +206,53 @@ module sequencer (
         end
       end
 
+      // HOLD
+      // The synchroniser output read in SAMPLE was captured one clock earlier, so MON_ON and
+      // RECOVER run one clock past their capture edge.
+      MON_ON:
+        if (count == MONITOR_CLOCKS) state_next = SAMPLE;
+
+      RECOVER:
+        if (count == RECOVERY_CLOCKS) state_next = SAMPLE;
+
+      SAMPLE: begin
+        state_next = IDLE;
+        count_next = 8'd0;
+        if (!insert_seen || (above_seen && below_seen)) begin
+          held_next = 1'b0;
+        end else if (!above_seen && !below_seen) begin
+          held_next = 1'b1;
+        end else if (pulses == PULSE_LIMIT || reversal) begin
+          // One pulse cannot carry the electrode across the window, so a reversal is a stale
+          // reading and is not answered.
+          held_next = 1'b0;
+        end else begin
+          state_next     = above_seen ? SINK : SOURCE;
+          pulses_next    = pulses + 8'd1;
+          last_sink_next = above_seen;
+        end
+      end
+
+      SINK, SOURCE:
+        if (count == PULSE_CLOCKS - 8'd1) begin
+          state_next = RECOVER;
+          count_next = 8'd0;
+        end
+
       default: begin
         state_next = IDLE;
         count_next = 8'd0;
       end
     endcase
+
+    // A reset ends HOLD at once, because the integrator holds no record there
+    if (reset_request && in_hold(state)) begin
+      state_next = IDLE;
+      count_next = 8'd0;
+      code_next  = 5'd0;
+      fault_next = 1'b0;
+    end
+    if (reset_request) held_next = 1'b0;
 
     // A clock stop while the integrator reset was open may have moved its record
     if (stop_seen && state != IDLE) fault_next = 1'b1;
@@ -178,12 +264,17 @@ module sequencer (
       reset_sync  <= 2'b00;
       latch_sync  <= 2'b00;
       stop_sync   <= 2'b00;
+      insert_sync <= 2'b00;
+      above_sync  <= 2'b00;
+      below_sync  <= 2'b00;
       start_last  <= 1'b0;
       beat        <= 3'd0;
       state       <= IDLE;
       count       <= 8'd0;
       code_q      <= 5'd0;
       fault       <= 1'b0;
+      pulses      <= 8'd0;
+      last_sink   <= 1'b0;
       cathodic_on <= 1'b0;
       anodic_set  <= 1'b0;
       anodic_stop <= 1'b0;
@@ -196,6 +287,9 @@ module sequencer (
       reset_sync  <= {reset_sync[0], rst_n};
       latch_sync  <= {latch_sync[0], latch_q};
       stop_sync   <= {stop_sync[0], clock_stopped};
+      insert_sync <= {insert_sync[0], insert_en};
+      above_sync  <= {above_sync[0], above};
+      below_sync  <= {below_sync[0], below};
       start_last  <= start;
       // The heartbeat is also cleared while a reset is held in IDLE, so it starts from a known count
       // even where por_n has not reached the flops.
@@ -204,11 +298,17 @@ module sequencer (
       count       <= count_next;
       code_q      <= code_next;
       fault       <= fault_next;
-      cathodic_on <= state_next == CATHODIC;
+      pulses      <= pulses_next;
+      last_sink   <= last_sink_next;
+      cathodic_on <= state_next == CATHODIC || state_next == SINK;
       anodic_set  <= state_next == SET;
       anodic_stop <= state_next == STOP;
-      int_release <= state_next != IDLE && state_next != LOAD && state_next != DONE;
+      int_release <= state_next != IDLE && state_next != LOAD && state_next != DONE
+                     && !holding_next;
       busy        <= state_next != IDLE;
+      mon_en      <= holding_next;
+      insert_p    <= state_next == SOURCE;
+      held        <= held_next;
     end
   end
 

@@ -6,8 +6,8 @@ Sequencer d_cosim smoke test
 * iverilog -g2012 -o build/rtl/sequencer.vvp rtl/sequencer.sv
 * d_cosim takes the module's ports in declaration order, and a bus most significant bit first.
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d]
-+ [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d]
+aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d insert_d above_d below_d]
++ [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d mon_d insertp_d held_d]
 + sequencer_model
 
 * BRIDGES
@@ -15,10 +15,12 @@ aseq [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d 
 * each clock edge through an unknown state, and Icarus takes 0-x and x-1 as two rising edges.
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
-ain [clk rst_n por_n start code4 code3 code2 code1 code0 latch_q clock_stopped]
-+ [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d] to_logic
-aout [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d]
-+ [codeq4 codeq3 codeq2 codeq1 codeq0 cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat] to_vddd
+ain [clk rst_n por_n start code4 code3 code2 code1 code0 latch_q clock_stopped insert_en above below]
++ [clk_d rst_d por_d start_d code4_d code3_d code2_d code1_d code0_d latch_d stopped_d insert_d above_d below_d]
++ to_logic
+aout [codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d cathodic_d set_d stop_d intreset_d busy_d fault_d beat_d mon_d insertp_d held_d]
++ [codeq4 codeq3 codeq2 codeq1 codeq0 cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat mon_en insert_p held]
++ to_vddd
 
 * OUTPUT LOADS
 c4 codeq4 0 20f
@@ -33,19 +35,27 @@ cint int_reset 0 20f
 cbusy busy 0 20f
 cfault fault 0 20f
 cbeat heartbeat 0 20f
+cmon mon_en 0 20f
+cinsert insert_p 0 20f
+cheld held 0 20f
 
 * SUPPLY AND STIMULUS
 * por_n falls after time zero, because d_cosim passes on no change made at time zero.
+* A cycle at code 22, then INSERT_EN and a code-0 START at 262 us for a HOLD stage alone,
+* with BELOW high for its first two captures.
 vddd vddd 0 {vddd}
 vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 vpor por_source 0 pwl(0 {vddd} 0.1u {vddd} 0.105u 0 1u 0 1.005u {vddd})
-vstart start_source 0 pwl(0 0 10u 0 10.005u {vddd} 12u {vddd} 12.005u 0)
+vstart start_source 0 pwl(0 0 10u 0 10.005u {vddd} 12u {vddd} 12.005u 0 262u 0 262.005u {vddd} 264u {vddd}
++ 264.005u 0)
 vcode4 code4_source 0 pwl(0 0 2u 0 2.005u {vddd} 20u {vddd} 20.005u 0)
-vcode3 code3_source 0 pwl(0 0 20u 0 20.005u {vddd})
+vcode3 code3_source 0 pwl(0 0 20u 0 20.005u {vddd} 256u {vddd} 256.005u 0)
 vcode2 code2_source 0 pwl(0 0 2u 0 2.005u {vddd} 20u {vddd} 20.005u 0)
 vcode1 code1_source 0 pwl(0 0 2u 0 2.005u {vddd} 20u {vddd} 20.005u 0)
-vcode0 code0_source 0 pwl(0 0 20u 0 20.005u {vddd})
+vcode0 code0_source 0 pwl(0 0 20u 0 20.005u {vddd} 256u {vddd} 256.005u 0)
+vinsert insert_source 0 pwl(0 0 256u 0 256.005u {vddd})
+vbelow below_source 0 pwl(0 0 256u 0 256.005u {vddd} 320u {vddd} 320.005u 0)
 rclk clk_source clk 100
 rrst rst_source rst_n 100
 rpor por_source por_n 100
@@ -56,6 +66,9 @@ rcode2 code2_source code2 100
 rcode1 code1_source code1 100
 rcode0 code0_source code0 100
 rstopped clock_stopped 0 100
+rinsert insert_source insert_en 100
+rabove above 0 100
+rbelow below_source below 100
 
 * LATCH MODEL
 * Set 300 ns after anodic_set, cleared 100 us after it or at once by anodic_stop.
@@ -75,7 +88,7 @@ clatch latch_q 0 20f
 
 .control
 set num_threads=1
-tran 10n 260u
+tran 10n 350u
 
 * MEASUREMENTS
 let half = 0.6
@@ -102,8 +115,8 @@ meas tran bit3 find v(codeq3) at=50u
 meas tran bit2 find v(codeq2) at=50u
 meas tran bit1 find v(codeq1) at=50u
 meas tran bit0 find v(codeq0) at=50u
-meas tran stop_max max v(anodic_stop) from=2u to=260u
-meas tran fault_max max v(fault) from=2u to=260u
+meas tran stop_max max v(anodic_stop) from=2u to=350u
+meas tran fault_max max v(fault) from=2u to=350u
 meas tran busy_end find v(busy) at=255u
 meas tran beat_period trig v(heartbeat) val=0.6 rise=10 targ v(heartbeat) val=0.6 rise=11
 let release_clocks = release_time / 1u
@@ -124,6 +137,29 @@ echo "anodic_set_us = $&set_us"
 echo "anodic_end_after_latch_us = $&end_delay_us"
 echo "done_us = $&done_us"
 echo "code_q = $&code_word"
+
+* HOLD STAGE
+meas tran mon_on_time trig v(mon_en) val=0.6 rise=1 targ v(insert_p) val=0.6 rise=1
+meas tran insert_time trig v(insert_p) val=0.6 rise=1 targ v(insert_p) val=0.6 fall=1
+meas tran recovery_time trig v(insert_p) val=0.6 fall=1 targ v(insert_p) val=0.6 rise=2
+meas tran hold_time trig v(mon_en) val=0.6 rise=1 targ v(mon_en) val=0.6 fall=1
+meas tran busy_hold_start trig v(mon_en) val=0.6 rise=1 targ v(busy) val=0.6 rise=2
+meas tran third_pulse max v(insert_p) from=330u to=350u
+meas tran hold_release min v(int_reset) from=262u to=350u
+meas tran hold_sink max v(cathodic_on) from=262u to=350u
+meas tran held_before find v(held) at=330u
+meas tran held_end find v(held) at=345u
+meas tran hold_bit1 find v(codeq1) at=300u
+meas tran hold_bit0 find v(codeq0) at=300u
+let mon_on_us = mon_on_time / 1u
+let insert_us = insert_time / 1u
+let recovery_us = recovery_time / 1u
+let hold_us = hold_time / 1u
+let busy_skew_us = busy_hold_start / 1u
+echo "mon_en_to_first_pulse_us = $&mon_on_us"
+echo "insert_p_us = $&insert_us"
+echo "pulse_to_pulse_us = $&recovery_us"
+echo "hold_us = $&hold_us"
 
 * VERDICT
 let ok = 1
@@ -160,13 +196,25 @@ end
 if abs(beat_us - 8) gt 0.01
   let ok = 0
 end
-echo "input vector: clk rst_n por_n start code[4] code[3] code[2] code[1] code[0] latch_q clock_stopped"
-echo "output vector: code_q[4] code_q[3] code_q[2] code_q[1] code_q[0] cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat"
+if abs(mon_on_us - 14) gt 0.01 or abs(insert_us - 20) gt 0.01 or abs(recovery_us - 12) gt 0.01
+  let ok = 0
+end
+if abs(hold_us - 78) gt 0.01 or abs(busy_skew_us) gt 0.01 or third_pulse gt half
+  let ok = 0
+end
+if hold_release lt half or hold_sink gt half or held_before gt half or held_end lt half
+  let ok = 0
+end
+if hold_bit1 lt half or hold_bit0 gt half
+  let ok = 0
+end
+echo "input vector: clk rst_n por_n start code[4] code[3] code[2] code[1] code[0] latch_q clock_stopped insert_en above below"
+echo "output vector: code_q[4] code_q[3] code_q[2] code_q[1] code_q[0] cathodic_on anodic_set anodic_stop int_reset busy fault heartbeat mon_en insert_p held"
 if ok = 1
-  echo "PASS sequencer_cosim full cycle (code 22 latched 1 us before the release, phases 1/100/10/1 us, DONE 2 us, ended on the latch, heartbeat 8 us)"
+  echo "PASS sequencer_cosim full cycle (code 22 latched 1 us before the release, phases 1/100/10/1 us, DONE 2 us, ended on the latch, heartbeat 8 us) and HOLD alone (two source pulses of 20 us, 14 us after mon_en and 12 us apart, held high)"
   echo "1 passed, 0 failed"
 else
-  echo "FAIL sequencer_cosim full cycle"
+  echo "FAIL sequencer_cosim full cycle or HOLD"
   echo "0 passed, 1 failed"
 end
 .endc

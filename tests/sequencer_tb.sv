@@ -15,12 +15,17 @@ module sequencer_tb;
   logic [4:0] code = 5'd0;
   logic       latch_q = 1'b0;
   logic       clock_stopped = 1'b0;
+  logic       insert_en = 1'b0;
+  logic       above = 1'b0;
+  logic       below = 1'b0;
   logic [4:0] code_q;
   logic       cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault, heartbeat;
+  logic       mon_en, insert_p, held;
 
   sequencer dut (
-    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped,
-    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault, .heartbeat
+    .clk, .rst_n, .por_n, .start, .code, .latch_q, .clock_stopped, .insert_en, .above, .below,
+    .code_q, .cathodic_on, .anodic_set, .anodic_stop, .int_reset, .busy, .fault, .heartbeat,
+    .mon_en, .insert_p, .held
   );
 
   // CLOCK
@@ -114,6 +119,121 @@ module sequencer_tb;
     beat_edges++;
   end
 
+  // ELECTRODE AND MONITOR MODEL
+  // C_H moves by one step at the end of every pulse. The monitor shows both outputs high until it
+  // has settled after mon_en, and after a pulse it shows the pulse's own R_S drop until it has
+  // recovered, so a capture that comes too early is seen as both high or as a reversal.
+  localparam realtime MONITOR_STEP = 20.0;
+  localparam real     WINDOW_MV = 12.0;
+
+  real     electrode_mv = 0.0;
+  real     step_mv = 0.6;
+  realtime settle_time = 11900.0;
+  realtime recovery_time = 9900.0;
+  bit      both_forced = 1'b0;
+  realtime monitor_on = -1.0;
+  realtime pulse_end = -1.0e9;
+  bit      sinking = 1'b0;  // the pulse of cathodic_on under way belongs to HOLD
+
+  task automatic update_monitor();
+    if (mon_en !== 1'b1) begin
+      above = 1'b0;
+      below = 1'b0;
+    end else if (both_forced || $realtime < monitor_on + settle_time) begin
+      above = 1'b1;
+      below = 1'b1;
+    end else if (insert_p === 1'b1 || (!sinking && $realtime < pulse_end + recovery_time)) begin
+      above = 1'b1;
+      below = 1'b0;
+    end else if (sinking && (cathodic_on === 1'b1 || $realtime < pulse_end + recovery_time)) begin
+      above = 1'b0;
+      below = 1'b1;
+    end else begin
+      above = electrode_mv > WINDOW_MV;
+      below = electrode_mv < -WINDOW_MV;
+    end
+  endtask
+
+  // The grid is offset from the clock edges, so an update never races a capture
+  initial begin
+    #7;
+    forever begin
+      update_monitor();
+      #(MONITOR_STEP);
+    end
+  end
+
+  // HOLD RECORDS
+  // Widths and gaps are counted in clocks, so that a clock stop does not change them.
+  int      clock_count = 0;
+  int      mon_rises, held_rises, held_falls, busy_rises, busy_falls;
+  int      source_pulses, sink_pulses, stray_pulses, width_errors, gaps, gap_errors;
+  int      pulse_code_errors, hold_releases;
+  int      mon_rise_clock, first_pulse_clock, pulse_rise_clock, pulse_fall_clock;
+  realtime mon_rise, mon_fall, held_rise, held_fall, pulse_rise, pulse_fall;
+
+  always @(posedge clk) clock_count++;
+
+  always @(posedge mon_en) begin
+    monitor_on = $realtime;
+    pulse_end = -1.0e9;
+    mon_rise = $realtime;
+    mon_rise_clock = clock_count;
+    first_pulse_clock = -1;
+    pulse_fall_clock = -1;
+    mon_rises++;
+  end
+  always @(negedge mon_en) mon_fall = $realtime;
+  always @(posedge held) begin held_rise = $realtime; held_rises++; end
+  always @(negedge held) begin held_fall = $realtime; held_falls++; end
+  always @(posedge busy) busy_rises++;
+  always @(negedge busy) busy_falls++;
+  always @(negedge int_reset) if (mon_en === 1'b1) hold_releases++;
+
+  task automatic pulse_rose();
+    if (mon_en !== 1'b1) stray_pulses++;
+    if (first_pulse_clock < 0) first_pulse_clock = clock_count;
+    if (pulse_fall_clock >= 0) begin
+      gaps++;
+      if (clock_count - pulse_fall_clock != 12) gap_errors++;
+    end
+    if (code_q !== 5'd2) pulse_code_errors++;
+    pulse_rise = $realtime;
+    pulse_rise_clock = clock_count;
+  endtask
+
+  task automatic pulse_fell(input real direction);
+    if (clock_count - pulse_rise_clock != 20) width_errors++;
+    electrode_mv += direction * step_mv;
+    pulse_end = $realtime;
+    pulse_fall = $realtime;
+    pulse_fall_clock = clock_count;
+  endtask
+
+  always @(posedge insert_p) begin
+    sinking = 1'b0;
+    source_pulses++;
+    pulse_rose();
+  end
+  always @(negedge insert_p) pulse_fell(1.0);
+  always @(posedge cathodic_on) begin
+    sinking = mon_en === 1'b1;
+    if (sinking) begin
+      sink_pulses++;
+      pulse_rose();
+    end
+  end
+  always @(negedge cathodic_on) if (sinking) pulse_fell(-1.0);
+
+  task automatic clear_hold_records();
+    mon_rises = 0; held_rises = 0; held_falls = 0; busy_rises = 0; busy_falls = 0;
+    source_pulses = 0; sink_pulses = 0; stray_pulses = 0; width_errors = 0; gaps = 0;
+    gap_errors = 0; pulse_code_errors = 0; hold_releases = 0;
+    mon_rise_clock = -1; first_pulse_clock = -1; pulse_rise_clock = -1; pulse_fall_clock = -1;
+    mon_rise = -1.0; mon_fall = -1.0; held_rise = -1.0; held_fall = -1.0;
+    pulse_rise = -1.0; pulse_fall = -1.0;
+  endtask
+
   task automatic clear_records();
     release_time = -1.0; close_time = -1.0; cathodic_rise = -1.0; cathodic_fall = -1.0;
     set_rise = -1.0; set_fall = -1.0; stop_rise = -1.0; stop_fall = -1.0;
@@ -125,7 +245,8 @@ module sequencer_tb;
   // UNKNOWN OUTPUT MONITOR
   bit por_seen = 1'b0;
   int unknown_events = 0;
-  wire [11:0] outputs = {code_q, cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault, heartbeat};
+  wire [14:0] outputs = {code_q, cathodic_on, anodic_set, anodic_stop, int_reset, busy, fault,
+                        heartbeat, mon_en, insert_p, held};
 
   always @(outputs or posedge clk or negedge clk)
     if (por_seen && $isunknown(outputs)) begin
@@ -156,7 +277,7 @@ module sequencer_tb;
   // WATCHDOG
   // A missing output edge would otherwise leave the bench waiting forever.
   initial begin
-    #20ms;
+    #40ms;
     check("bench finished in time", 1'b0);
     finish();
   end
@@ -182,10 +303,27 @@ module sequencer_tb;
 
   function automatic bit idle_outputs();
     return busy === 1'b0 && int_reset === 1'b1 && cathodic_on === 1'b0 && anodic_set === 1'b0
-      && anodic_stop === 1'b0;
+      && anodic_stop === 1'b0 && mon_en === 1'b0 && insert_p === 1'b0;
+  endfunction
+
+  // Runs one HOLD stage alone from a code-0 START, with C_H starting at the given voltage
+  task automatic run_hold(input real start_mv, input real step);
+    electrode_mv = start_mv;
+    step_mv = step;
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd0);
+    wait_idle(5000);
+  endtask
+
+  function automatic bit hold_clean();
+    return width_errors == 0 && gap_errors == 0 && pulse_code_errors == 0 && hold_releases == 0
+      && stray_pulses == 0 && set_pulses == 0 && stop_pulses == 0 && fault === 1'b0;
   endfunction
 
   initial begin
+    clear_hold_records();
+
     // POWER-ON RESET WITHOUT CLOCK
     #2000;
     por_n = 1'b0;
@@ -193,7 +331,7 @@ module sequencer_tb;
     por_seen = 1'b1;
     check("por: every output known with no clock", !$isunknown(outputs));
     check("por: safe levels (int_reset high, all else low)",
-          idle_outputs() && fault === 1'b0 && code_q === 5'd0);
+          idle_outputs() && fault === 1'b0 && code_q === 5'd0 && held === 1'b0);
 
     // START BEFORE RST_N HAS BEEN SEEN
     #1000;
@@ -326,6 +464,222 @@ module sequencer_tb;
     resume_time = $realtime;
     wait_idle(400);
     check("stop with DONE on the next edge: FAULT", fault === 1'b1 && close_time > resume_time);
+
+
+    // INSERT_EN LOW
+    check("insert_en low: no mon_en, insert_p or held in any cycle above",
+          mon_rises == 0 && source_pulses == 0 && sink_pulses == 0 && held_rises == 0);
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd0);
+    repeat (20) @(posedge clk);
+    check("code 0 with insert_en low: ignored", busy_rise < 0.0 && mon_rises == 0);
+
+    // HOLD AFTER A CYCLE, INSIDE THE WINDOW
+    insert_en = 1'b1;
+    electrode_mv = 3.0;
+    latch_mode = NORMAL;
+    latch_hold = 40000.0;
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd17);
+    wait_idle(800);
+    check("cycle with insert_en: HOLD follows DONE, mon_en 2 clocks after the reset closes",
+          mon_rise - close_time == 2 * CLOCK && code_at_cathodic_end === 5'd17);
+    check("cycle with insert_en: busy high from START to the end of HOLD",
+          busy_rises == 1 && busy_falls == 1 && busy_fall == mon_fall);
+    check("inside the window: no pulse, HOLD lasts 14 clocks, held high at its end",
+          source_pulses == 0 && sink_pulses == 0 && mon_fall - mon_rise == 14 * CLOCK
+          && held === 1'b1 && held_rise == mon_fall);
+    check("HOLD: int_reset stays closed, code_q 2", hold_releases == 0 && code_q === 5'd2
+          && int_reset === 1'b1);
+    check("cycle with insert_en: no fault", fault === 1'b0 && stop_pulses == 0);
+
+    // SOURCE PULSES
+    run_hold(-14.0, 0.6);
+    check("below: 4 source pulses, no sink pulse, then held high",
+          source_pulses == 4 && sink_pulses == 0 && cathodic_pulses == 0 && held === 1'b1
+          && held_rise == mon_fall);
+    check("source pulses: insert_p 20 clocks at code 2, 10 clocks of recovery before the capture",
+          hold_clean() && gaps == 3);
+    check("code-0 HOLD: first pulse 14 clocks after mon_en",
+          first_pulse_clock - mon_rise_clock == 14);
+    check("code-0 HOLD: held cleared as HOLD starts", held_fall == mon_rise && held_falls == 1);
+    check("code-0 HOLD: busy and mon_en together, no release of the integrator",
+          busy_rise == mon_rise && busy_fall == mon_fall && release_count == 0);
+    check("code-0 HOLD: ends after the sample that finds the window",
+          mon_fall - pulse_fall == 12 * CLOCK);
+
+    // SINK PULSES
+    run_hold(14.0, 0.6);
+    check("above: 4 sink pulses on cathodic_on, no insert_p, then held high",
+          sink_pulses == 4 && source_pulses == 0 && held === 1'b1);
+    check("sink pulses: 20 clocks at code 2, 10 clocks of recovery", hold_clean() && gaps == 3);
+
+    // CAPTURE EDGES
+    // The monitor settles 100 ns before or after the capture, 12 clocks after mon_en.
+    settle_time = 12 * CLOCK + 100.0;
+    run_hold(0.0, 0.6);
+    check("settled 100 ns after the 12th clock: seen as both high, held low",
+          source_pulses == 0 && sink_pulses == 0 && held === 1'b0
+          && mon_fall - mon_rise == 14 * CLOCK);
+    settle_time = 12 * CLOCK - 100.0;
+    run_hold(0.0, 0.6);
+    check("settled 100 ns before the 12th clock: held high", held === 1'b1 && source_pulses == 0);
+
+    recovery_time = 10 * CLOCK + 100.0;
+    run_hold(-14.0, 0.6);
+    check("recovered 100 ns after the 10th clock: stale ABOVE is a reversal, held low",
+          source_pulses == 1 && sink_pulses == 0 && held === 1'b0
+          && mon_fall - pulse_fall == 12 * CLOCK);
+    recovery_time = 10 * CLOCK - 100.0;
+    run_hold(-14.0, 0.6);
+    check("recovered 100 ns before the 10th clock: 4 pulses, held high",
+          source_pulses == 4 && held === 1'b1);
+
+    // BOTH OUTPUTS HIGH
+    both_forced = 1'b1;
+    run_hold(-14.0, 0.6);
+    check("both high: no pulse, HOLD ends at the first sample, held low",
+          source_pulses == 0 && sink_pulses == 0 && held === 1'b0 && held_falls == 1
+          && mon_fall - mon_rise == 14 * CLOCK);
+    both_forced = 1'b0;
+
+    // REVERSAL
+    run_hold(-14.0, 30.0);
+    check("reversal after a source pulse: one pulse, held low",
+          source_pulses == 1 && sink_pulses == 0 && held === 1'b0 && hold_clean());
+    run_hold(14.0, 30.0);
+    check("reversal after a sink pulse: one pulse, held low",
+          sink_pulses == 1 && source_pulses == 0 && held === 1'b0 && hold_clean());
+
+    // 128 PULSES
+    run_hold(-89.1, 0.6);
+    check("128 pulses without the window: held low, no 129th pulse",
+          source_pulses == 128 && held === 1'b0 && hold_clean() && gaps == 127);
+    check("128 pulses: HOLD lasts 14 + 128 x 32 clocks",
+          mon_fall - mon_rise == (14 + 128 * 32) * CLOCK);
+    run_hold(-88.5, 0.6);
+    check("window reached by the 128th pulse: held high", source_pulses == 128 && held === 1'b1);
+
+    // INSERT_EN FALLING
+    electrode_mv = -200.0;
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd0);
+    repeat (3) @(posedge insert_p);
+    @(negedge clk);
+    insert_en = 1'b0;
+    wait_idle(5000);
+    check("insert_en falling in the third pulse: the pulse runs out, HOLD ends at the next sample",
+          source_pulses == 3 && width_errors == 0 && held === 1'b0
+          && mon_fall - pulse_rise == 32 * CLOCK);
+    insert_en = 1'b1;
+    repeat (3) @(posedge clk);
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd0);
+    repeat (3) @(negedge clk);
+    insert_en = 1'b0;
+    wait_idle(5000);
+    check("insert_en falling in MON_ON: no pulse, held low",
+          source_pulses == 0 && held === 1'b0 && mon_fall - mon_rise == 14 * CLOCK);
+    clear_records();
+    clear_hold_records();
+    pulse_start(5'd5);
+    wait_idle(800);
+    check("insert_en low again: the cycle ends in IDLE", mon_rises == 0 && cathodic_pulses == 1);
+    insert_en = 1'b1;
+    repeat (3) @(posedge clk);
+
+    // HELD CLEARED
+    run_hold(-13.0, 0.6);
+    check("held high after a HOLD stage", held === 1'b1);
+    clear_records();
+    clear_hold_records();
+    electrode_mv = 0.0;
+    pulse_start(5'd4);
+    wait_idle(800);
+    check("held cleared when a cycle starts, set again by its HOLD",
+          held_fall == busy_rise && held_rise == mon_fall && held === 1'b1);
+    @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    check("held cleared by RST_N",
+          held === 1'b0 && in_window(held_fall - reset_fall, 2 * CLOCK, 3 * CLOCK));
+
+    // RST_N IN HOLD
+    run_hold(-13.0, 0.6);
+    clear_records();
+    clear_hold_records();
+    electrode_mv = -200.0;
+    pulse_start(5'd0);
+    @(posedge insert_p);
+    repeat (5) @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    wait_idle(5000);
+    check("RST_N in a pulse: HOLD ends 2 to 3 clocks later",
+          in_window(mon_fall - reset_fall, 2 * CLOCK, 3 * CLOCK) && pulse_fall == mon_fall
+          && busy_fall == mon_fall);
+    check("RST_N in a pulse: held low, code_q 0, IDLE",
+          held === 1'b0 && code_q === 5'd0 && idle_outputs() && source_pulses == 1
+          && fault === 1'b0);
+
+    // CLOCK STOP IN HOLD
+    // The integrator reset is closed, so the watchdog raises no flag.
+    clear_records();
+    clear_hold_records();
+    electrode_mv = -14.0;
+    pulse_start(5'd0);
+    @(posedge insert_p);
+    repeat (5) @(negedge clk);
+    #100;
+    stop_clock(20000.0);
+    wait_idle(5000);
+    check("clock stop in a pulse: HOLD goes on, pulses still 20 clocks, held high",
+          source_pulses == 4 && hold_clean() && held === 1'b1
+          && pulse_fall - pulse_rise == 20 * CLOCK);
+    check("clock stop in a pulse: no flag, no fault", clock_stopped === 1'b0 && fault === 1'b0);
+
+    // FAULT THROUGH HOLD
+    clear_records();
+    clear_hold_records();
+    latch_mode = NEVER_SET;
+    electrode_mv = 0.0;
+    pulse_start(5'd9);
+    wait_idle(800);
+    check("FAULT from the cycle kept through its HOLD", fault === 1'b1 && held === 1'b1
+          && mon_rises == 1 && fault_rise < mon_rise);
+    latch_mode = NORMAL;
+    run_hold(-13.0, 0.6);
+    check("FAULT kept through a code-0 HOLD", fault === 1'b1 && fault_fall < 0.0 && held === 1'b1);
+    clear_records();
+    pulse_start(5'd9);
+    wait_idle(800);
+    check("next cycle clears FAULT", fault === 1'b0 && fault_fall > 0.0);
+
+    // POWER-ON RESET IN HOLD WITH THE CLOCK STOPPED
+    clear_records();
+    clear_hold_records();
+    electrode_mv = -200.0;
+    pulse_start(5'd0);
+    @(posedge insert_p);
+    repeat (3) @(negedge clk);
+    clock_running = 1'b0;
+    #3000;
+    por_n = 1'b0;
+    #1;
+    check("por in a pulse: outputs safe at once with no clock",
+          idle_outputs() && held === 1'b0 && code_q === 5'd0 && !$isunknown(outputs));
+    #2000;
+    por_n = 1'b1;
+    clock_running = 1'b1;
+    insert_en = 1'b0;
+    repeat (5) @(posedge clk);
 
     check("R14: code_q never changed within 1 clock of a release", code_late_releases == 0);
 

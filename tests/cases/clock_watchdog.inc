@@ -1,8 +1,11 @@
 * CLOCK WATCHDOG BLOCK TEST BODY
 * The heartbeat (CLK divided by 8, so 125 kHz) stops low at 36 us for 20 us with
 * the integrator reset open, then high at 80 us for 20 us with the reset
-* closed. ANOFF rises at 117 us.
-.param tramp=5u tstop=120u
+* closed. ANOFF rises at 117 us and stays high. The heartbeat stops for good
+* after 116 us, and insert_p comes as a source pulse from 118 to 120 us, again
+* from 121 to 123 us with RDY low, and from 126 to 128 us, after the stop has
+* tripped. Only the first pulse may turn ANON on.
+.param tramp=5u tstop=130u
 .csparam tstop_run={tstop}
 
 * SUPPLIES AND BIAS
@@ -38,20 +41,32 @@ xlubeat vdd_wd vddd 0 beat beat_hv beat_hv_n level_up
 * from 10 us to 64 us.
 ven en_src 0 pwl(0 0 {tramp} {vdd})
 ren en_src enin 200
-vanoff anoff_src 0 pwl(0 0 117u 0 117.002u {vdd} 118u {vdd} 118.002u 0)
+vanoff anoff_src 0 pwl(0 0 117u 0 117.002u {vdd})
 ranoff anoff_src anoff 200
 vintrst intrst_src 0 pwl(0 0 {tramp} {vdd} 10u {vdd} 10.002u 0 64u 0 64.002u {vdd})
 rintrst intrst_src intrst 200
 
+* SOURCE PULSES AT VDDD
+vins ins_src 0 pwl(0 0 118u 0 118.05u {vddd} 120u {vddd} 120.05u 0 121u 0 121.05u {vddd} 123u {vddd}
++ 123.05u 0 126u 0 126.05u {vddd} 128u {vddd} 128.05u 0)
+rins ins_src ins 200
+xluins vdd vddd 0 ins ins_hv insb level_up
+
+* READY
+* The supply monitor above never sees RST_N low, so its RDY stays low. The
+* watchdog's RDY comes from its own source, high from 8 us but for 120.5 to 123.5 us.
+vrdy rdy_src 0 pwl(0 0 8u 0 8.002u {vdd} 120.5u {vdd} 120.502u 0 123.5u 0 123.502u {vdd})
+rrdy rdy_src rdy_wd 200
+
 * WATCHDOG AND ITS LOADS
-xwd vdd_wd 0 beat_hv beat_hv_n pb intrst enin anoff enout anon flag clock_watchdog
+xwd vdd_wd 0 beat_hv beat_hv_n pb intrst enin anoff insb rdy_wd enout anon flag clock_watchdog
 xwenn enout 0 cparasitic c=200f
 xwan anon 0 cparasitic c=200f
 xldstop vdd vddd 0 flag flag_lv level_down
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(vddd) v(beat) v(enout) v(anon) v(flag) v(anoff) i(vwd)
+save v(vdd) v(vddd) v(beat) v(enout) v(anon) v(flag) v(anoff) v(ins) i(vwd)
 tran 100n $&tstop_run
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let halfd = 0.5*v(vddd)[length(v(vddd))-1]
@@ -132,6 +147,22 @@ meas tran i_watchdog avg i(vwd) from=58u to=74u
 let iq_watchdog_ua = i_watchdog*1e6
 echo "iq_watchdog_ua = $&iq_watchdog_ua"
 
+* SOURCE PULSES
+meas tran t_ins_rise when v(ins)=$&halfd rise=1 td=118u
+meas tran t_an_ins_on when v(anon)=$&half rise=1 td=118u
+meas tran t_ins_fall when v(ins)=$&halfd fall=1 td=118u
+meas tran t_an_ins_off when v(anon)=$&half fall=1 td=118u
+let insert_on_ns = (t_an_ins_on - t_ins_rise)*1e9
+let insert_off_ns = (t_an_ins_off - t_ins_fall)*1e9
+echo "insert_on_ns = $&insert_on_ns"
+echo "insert_off_ns = $&insert_off_ns"
+meas tran an_insert min v(anon) from=118.5u to=119.9u
+meas tran an_insert_unready max v(anon) from=120.9u to=123.5u
+meas tran an_insert_stopped max v(anon) from=125.5u to=130u
+echo "insert_enable_min_v = $&an_insert"
+echo "insert_unready_max_v = $&an_insert_unready"
+echo "insert_stopped_max_v = $&an_insert_stopped"
+
 * VERDICT
 let ok = 1
 if watchdog_low_us < 1 or watchdog_low_us > 10 or watchdog_high_us < 1 or watchdog_high_us > 10
@@ -149,8 +180,14 @@ end
 if anon_gate_ns > 10
   let ok = 0
 end
+if insert_on_ns < 0 or insert_on_ns > 100 or insert_off_ns < 0 or insert_off_ns > 100
+  let ok = 0
+end
+if an_insert < half or an_insert_unready > half or an_insert_stopped > half
+  let ok = 0
+end
 if ok = 1
-  echo "PASS clock watchdog: enables off 1 to 10 us into a stop, back with the heartbeat, flag only with the reset open"
+  echo "PASS clock watchdog: enables off 1 to 10 us into a stop, back with the heartbeat, flag only with the reset open, source pulses pass only when ready and not stopped"
 else
   echo "FAIL clock watchdog"
 end

@@ -20,6 +20,7 @@ rclk clk_src clk 200
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
 rrst rst_src rst_n 200
 rstart start 0 1k
+rinsert insert_en 0 1k
 .include benches/code_trim.inc
 
 * ELECTRODE
@@ -31,9 +32,10 @@ rret vret vref 0.1
 
 * CHANNEL
 xdut vdd 0 vddd iref_pin vref elec clk rst_n start c0 c1 c2 c3 c4
-+ tn0 tn1 tn2 tn3 tn4 tp0 tp1 tp2 tp3 tp4 fault busy stim_channel
++ tn0 tn1 tn2 tn3 tn4 tp0 tp1 tp2 tp3 tp4 fault busy insert_en held stim_channel
 cfault fault 0 50f
 cbusy busy 0 50f
+cheld held 0 50f
 .option method=gear reltol=1e-4
 
 .control
