@@ -113,6 +113,25 @@ clock-stop-cathodic: rtl
 reset-in-gap: rtl
 	bash tests/ngspice.sh tests/reset_in_gap.sp
 
+# The hold deck outside CI, from below the window at ss_cold and ff_hot and from
+# above it at every corner, about 20 CPU minutes a run; recorded in
+# doc/notes/hold-runs.md. A run passes when signoff finds all five hold rows met.
+HOLD_RUNS := ss_cold-below ff_hot-below tt-above ss_cold-above ff_hot-above
+
+.PHONY: hold
+hold: $(foreach run,$(HOLD_RUNS),build/hold/$(run).log)
+	@cat $^; ! grep -L '^exit 0$$' $^ | grep .
+
+build/hold/%.log: | rtl layout
+	@mkdir -p build/hold
+	@corner=$(firstword $(subst -, ,$*)); side=$(lastword $(subst -, ,$*)); \
+	start=-14; [ $$side = below ] || start=14; \
+	signoff sim signoff/stim.toml hold --corner $$corner --at start_mv=$$start --at tstop=260e-6 \
+	  --out build/hold/$* > $@ 2>&1; status=$$?; \
+	met=$$(grep -c -E '^row hold_(final|pulses|wrong_pulses|held|fault), met' $@); \
+	[ "$$met" -eq 5 ] || status=1; \
+	echo "exit $$status" >> $@
+
 # 300 samples of the mismatch command for the code-1 timeout rate, outside CI
 .PHONY: mismatch-code1
 mismatch-code1:

@@ -22,4 +22,5 @@
 .include circuits/level_down.spice
 .include circuits/supply_monitor.spice
 .include circuits/clock_watchdog.spice
+.include circuits/electrode_monitor.spice
 .include circuits/stim_channel.spice
