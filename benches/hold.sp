@@ -5,11 +5,13 @@ stim channel hold stage from a code-0 START with INSERT_EN high
 .param code=0 insert=1
 
 * C_H START
-* The operating point at time zero, with every rail still at 0 V, leaves C_H
-* charged to start_mv; the power-up ramps carry that charge over to VREF. The
-* default lies 2 mV outside the window's lower edge at tt (12.15 mV).
+* A bench current across C_H charges it to start_mv from 20 us to 41 us, while the
+* channel still idles in reset. An initial condition on ELEC instead made the
+* operating point at time zero fail for a positive start. The default lies 2 mV
+* outside the window's lower edge at tt (12.15 mV).
 .param start_mv=-14
-.ic v(ech)={start_mv*1m}
+.param precharge={ch*start_mv*1m/20u}
+ipre vret ech pwl(0 0 20u 0 21u {precharge} 40u {precharge} 41u 0)
 
 * At tt the stage ends after three pulses, 176 us into the run; the stop leaves
 * room for one pulse more.

@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who had
 only the specification, the plan and the locked rows, and a second review of
-the plan followed. Each row below is a case that held for the plan, with the
+the plan followed. A third review read the built channel and the plan of the
+electrode hold (R23 to R30). Each row below is a case that held for the plan, with the
 fix that the design carries and the test or run that covers it. No limit was
 eased for any of them.
 
@@ -246,3 +247,80 @@ eased for any of them.
        lasts 99.2 us +- 6.4 us, the widest sample 119.5 us, and the 150 us
        timeout lies 7.4 bounded sigma out.
      - note on booster offset; ``make mismatch-code1``
+   * - R23
+     - The model missed about +11 pC at code 1 and most of the slope of the
+       residual over the codes (-4.4 pC against +6.9 pC on transistors at
+       code 1).
+     - minor
+     - Traced with block runs. The integrator's reset injection moves the
+       electrode by only 1.5 pC. The missing term is SUM's lag while the
+       integrator runs the source ramp, which holds part of the P tap's
+       charge on the unselected capacitor units. A short lag deck measures
+       it at codes 1 and 31 at each corner, and the model takes it in. The
+       model then lies within 5 pC of the transistor runs at codes 1, 2, 4
+       and 31 (+0.2 to +4.2 pC), but not at codes 8 and 16 (+6.1 and
+       +8.1 pC) after three recorded attempts, so that term stays on the
+       pending list.
+     - ``make model-codes``, recorded in the note on model codes; lag deck
+       tests; channel bench (model_agreement at every corner)
+   * - R24
+     - A source pulse puts ELEC 48 mV above C_H, so a slow monitor would
+       still show ABOVE at the next capture and the pulses would alternate.
+     - serious
+     - Every pulse is followed by 10 clocks of recovery before the next
+       capture, the monitor recovers within 1.1 us to 1.3 us at every
+       corner and crossing (8 us allowed), and a reversal ends the stage
+       with HELD low.
+     - monitor bench at every corner (recovery row); hold deck at tt;
+       ``make hold``; sequencer bench (reversal and stale-reading cases)
+   * - R25
+     - An OR of insert_p with the latch output would add a stage to the
+       trip path.
+     - serious
+     - insert_p enters the watchdog's anodic-enable gate, which becomes
+       NOT(STOP + ANOFF (INSB + RDYB)). RDYB keeps a level shifter that
+       settles late at power-up from turning the source DAC on. The ANOFF
+       to enable fall is 0.47 / 0.57 / 0.44 ns at tt / ss_cold / ff_hot
+       (0.48 / 0.58 / 0.45 ns before), and trip_delay is 34.9 / 34.8 /
+       36.1 ns as before.
+     - trip bench at every corner; clock watchdog tests (source pulse with
+       RDY high, with RDY low and after STOP)
+   * - R26
+     - The hold deck, the monitor bench, a per-sample monitor run and a
+       polarity fault that reruns hold_mismatch would push CI past 200 CPU
+       minutes.
+     - serious
+     - The polarity fault is caught by logic_bench, the mismatch command
+       takes each sample's window from a DC sweep of a few seconds, the
+       hold deck runs at tt only in CI (``make hold`` takes the other
+       corners), and the integrator lag deck runs once a corner in the
+       channel bench rather than once a mismatch sample.
+     - total CPU time of ``.ci/run`` recorded in the README
+   * - R27
+     - One 120 pC pulse on a 10 nF electrode is 12 mV, as wide as the
+       narrowest window, so the pulses could alternate.
+     - minor
+     - The bound is stated for electrodes of 20 nF or more, and a reversal
+       ends the stage.
+     - sequencer bench and sequencer_tb (reversal cases); datasheet
+   * - R28
+     - A pulse cap that raised FAULT would flag a healthy channel on a
+       large electrode.
+     - minor
+     - The stage has its own output HELD. 128 pulses without reaching the
+       window end the stage with HELD low and FAULT untouched.
+     - sequencer bench and sequencer_tb (128-pulse cases)
+   * - R29
+     - INSERT_EN read only at DONE let a stage run on for milliseconds
+       after it fell.
+     - minor
+     - INSERT_EN is synchronised and read at DONE and at every SAMPLE.
+     - sequencer bench and sequencer_tb (INSERT_EN falling in the stage)
+   * - R30
+     - The first sample came about 9 us after mon_en against 8 us of
+       settling.
+     - minor
+     - MON_ON lasts 12 clocks from mon_en to the synchroniser's first
+       capture. The monitor settles within 0.22 us of its enable at every
+       corner.
+     - sequencer_tb (clock counts); monitor bench (settling row); hold deck

@@ -14,6 +14,13 @@ ends the anodic phase without waiting for a clock edge. DAC mismatch therefore
 does not matter; only the two splitters' ratios do, and those are trimmed by
 static pins.
 
+An electrode hold by short-pulse insertion goes beyond the specification as a
+mode. With INSERT_EN high every cycle ends in a hold stage: a window comparator
+on ELEC (12 mV either side of VREF) is powered, and pulses of 6 uA for 20 us
+move C_H towards VREF until it lies inside the window, when HELD rises. A START
+with CODE 0 runs the hold stage alone. With INSERT_EN low the channel runs
+exactly as before, and every signed-off figure stands.
+
 ## Block diagram
 
 ```
@@ -42,7 +49,10 @@ static pins.
     supply monitor --> DAC enables, latch reset, integrator reset,
         and the sequencer's asynchronous clear
     clock watchdog (sequencer heartbeat) --> DAC enables off when the
-        clock stops, and a flag that raises FAULT for that cycle
+        clock stops, and a flag that raises FAULT for that cycle; its
+        anodic-enable gate also takes the hold stage's source pulses
+    ELEC, VREF --> electrode monitor (window, powered in the hold stage)
+        --> ABOVE, BELOW --> level_down --> sequencer (INSERT_EN, HELD)
 ```
 
 The splitter_n and splitter_p cores are drawn in common centroid from the

@@ -53,7 +53,9 @@ the two splitters matters. That ratio is set by static trim pins.
 | TRIM_N0 to TRIM_N4 | input | VDD | Static trim of the sinking splitter, TRIM_N4 the MSB |
 | TRIM_P0 to TRIM_P4 | input | VDD | Static trim of the sourcing splitter, TRIM_P4 the MSB |
 | FAULT | output | VDDD | High when the last cycle was not ended by the comparator or saw a clock stop |
-| BUSY | output | VDDD | High while a cycle is in progress |
+| BUSY | output | VDDD | High while a cycle or a hold stage is in progress |
+| INSERT_EN | input | VDDD | Hold mode, synchronised; high makes every cycle end in a hold stage |
+| HELD | output | VDDD | High when the last hold stage ended with ELEC inside the window |
 
 ## Operating conditions
 
@@ -98,8 +100,8 @@ sequencer's flow constrains.
 
 | Pin | Timing against the rising CLK edge |
 |---|---|
-| START, CODE0 to CODE4, RST_N | may change from 10 ns to 300 ns after the edge |
-| FAULT, BUSY | valid from 200 ns before the next rising edge |
+| START, CODE0 to CODE4, RST_N, INSERT_EN | may change from 10 ns to 300 ns after the edge |
+| FAULT, BUSY, HELD | valid from 200 ns before the next rising edge |
 
 ## Electrical characteristics
 
@@ -186,6 +188,40 @@ moved the integrator's record during the stop. With CLK held for 2 ms in mid-ano
 (`make clock-stop-anodic` at commit 715f10d) the anodic enable fell 5.12 us after the last edge
 and the cycle ended with a residual of -0.003 nC and FAULT high.
 
+## Hold stage
+
+The hold stage keeps the electrode near VREF between cycles. It is a mode beyond the
+specification, off while INSERT_EN is low, and then every state, output and figure of the
+channel is as described above. With INSERT_EN high, DONE is followed by the hold stage instead
+of IDLE, and a START with CODE 0 in IDLE runs the stage alone. INSERT_EN must be high for two
+clocks before such a START, because it passes a two-flop synchroniser.
+
+The electrode monitor compares ELEC with two thresholds 12 mV either side of VREF, set by a
+current through rppd resistors, and drives ABOVE and BELOW through level shifters into the
+sequencer. Its only connection to ELEC is the gates of its input pairs. It draws current only in
+the hold stage (mon_en), so the quiescent row does not include it.
+
+| State | Length | Action |
+|---|---|---|
+| MON_ON | 12 clocks from mon_en to the first capture | The monitor is powered and settles. code_q is 2 and the integrator stays in reset |
+| SAMPLE | 2 clocks | ABOVE and BELOW are read through the synchroniser |
+| SINK or SOURCE | 20 clocks | ABOVE gives a sink pulse through DAC_N, BELOW a source pulse through DAC_P, 6 uA each, about 0.6 mV on 200 nF |
+| RECOVER | 10 clocks | ELEC sits 48 mV off C_H during a pulse, so the monitor is given time to recover before the next capture |
+
+The stage ends with HELD high when a sample finds ELEC inside the window. It ends with HELD low
+when both outputs are high, when a sample asks for the polarity opposite to the last pulse (a
+pulse cannot cross the window on an electrode of 20 nF or more, so such a reading is stale), after
+128 pulses, or when INSERT_EN is seen low at a sample. Pulses start 32 clocks apart, so the
+longest stage lasts 14 + 128 x 32 = 4110 clocks (4.1 ms) and removes up to 15 nC (77 mV on
+200 nF). A larger offset takes several cycles, with HELD low between them. BUSY is high through
+the stage. RST_N ends it at once and clears HELD, which otherwise stays until the next cycle or
+stage starts. FAULT keeps its meaning for the cycle, and a clock stop in the stage holds the DACs
+off through the watchdog as in a phase. A source pulse never passes the latch. The sequencer's
+insert_p enters the watchdog's anodic-enable gate, NOT(STOP + ANOFF (INSB + RDYB)), so the trip
+path gains no stage.
+
+HOLD_TABLE_PLACEHOLDER
+
 ## Trim
 
 Each splitter has a 5-bit trim bank in parallel with its main branch, worth a quarter of a unit
@@ -225,6 +261,7 @@ check fail.
 | splitter_top_row_dummy | layout | The main units' loop stops one row short, so the top row is drawn as shorted dummies and each main branch has 124 units | LVS of splitter_n |
 | timeout_from_gap | logic | The anodic timeout is counted from the start of GAP instead of from anodic_set, so anodic_stop comes 10 clocks early | logic_bench (the sequencer's bench around the model) |
 | fault_kept_by_por | logic | por_n no longer clears the FAULT register, so FAULT is unknown after a power-on reset | logic_reset (the reset test counts the unknown output) |
+| hold_polarity_swapped | logic | The hold stage answers ABOVE with a source pulse and BELOW with a sink pulse, so every pulse drives the electrode away from the window | logic_bench (the sequencer's bench around the model) |
 | booster_p_load_length | circuit | Two digits of one degeneration resistor's length in booster_p's mirror load are transposed (690 um for 960 um), which holds MAIN_P about 10.6 mV off TAP_P | own test model_blocks (the model on the block runs at 2.9 V shows the booster offset and the residual moved) |
 
 ## Plots
