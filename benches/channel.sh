@@ -5,16 +5,7 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$SIGNOFF_DIR"
-bash "$root/benches/spiceinit.sh" .
-# ngspice lowers the case of model parameters, so d_cosim reaches the project
-# through a link with a lower-case name rather than by its absolute path.
-ln -sfn "$root" root
-
-# DECKS FOR THIS CORNER
-# stim_channel.spice is the top level and no cell, so it stays in the deck.
-sed -e 's|^\.include circuits/stim_channel\.spice|.include root/circuits/stim_channel.spice|' \
-    -e 's|\$ROOT|./root|g' "$root/benches/channel.sp" > channel_source.sp
-bash "$root/benches/corner_deck.sh" channel_source.sp channel.sp
+bash "$root/benches/channel_deck.sh" channel || exit 1
 
 # TRANSISTORS AND BLOCK RUNS
 # The block runs are short and go beside the channel run.

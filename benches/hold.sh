@@ -3,14 +3,8 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$SIGNOFF_DIR"
-bash "$root/benches/spiceinit.sh" .
-# ngspice lowers the case of model parameters, so d_cosim reaches the project
-# through a link with a lower-case name rather than by its absolute path.
-ln -sfn "$root" root
+bash "$root/benches/channel_deck.sh" hold || exit 1
 
-sed -e 's|^\.include circuits/stim_channel\.spice|.include root/circuits/stim_channel.spice|' \
-    -e 's|\$ROOT|./root|g' "$root/benches/hold.sp" > hold_source.sp
-bash "$root/benches/corner_deck.sh" hold_source.sp hold.sp
 # A start voltage or stop time given with --at comes in the header, ahead of the
 # deck's own default, which would otherwise win
 for name in start_mv tstop; do

@@ -173,6 +173,7 @@ Longer runs outside CI, whose results are recorded in doc/notes/:
 | `make clock-stop-cathodic` | the whole channel with CLK stopped for 20 us in mid-cathodic |
 | `make clock-stop-anodic` | the whole channel with CLK stopped for 2 ms in mid-anodic |
 | `make reset-in-gap` | the whole channel with RST_N applied in the interphase gap |
+| `make hold` | the hold deck from below the window at ss_cold and ff_hot, and from above it at every corner |
 | `make model-codes` | the channel model at every code from 1 to 31 beside the transistor runs |
 | `make datasheet` | the generator's tests and the plots of doc/datasheet.md (needs `make model` and `make model-codes`) |
 
