@@ -220,7 +220,34 @@ off through the watchdog as in a phase. A source pulse never passes the latch. T
 insert_p enters the watchdog's anodic-enable gate, NOT(STOP + ANOFF (INSB + RDYB)), so the trip
 path gains no stage.
 
-HOLD_TABLE_PLACEHOLDER
+The rows below are the project's own, beyond the specification. The monitor figures come from
+its bench (schematic, the monitor alone with its bias, level shifters and a 8 kOhm source) in the
+clean-clone CI CI_COMMIT_PLACEHOLDER, the hold stage from the whole channel on transistors with
+the extracted splitter cores, and the rest voltages from the real-number model.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| window_high, upper edge from VREF (trip and release) | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
+| window_low, lower edge from VREF (trip and release) | 6 to 20 mV | 12.15 / 12.85 / 11.25 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
+| window_high_mismatch, window_low_mismatch, mean +- 3 sigma | 6 to 20 mV | WINDOW_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | schematic | mismatch command |
+| monitor_recovery, from 50 mV beyond the opposite edge to 0.3 mV beyond its own | 8 us or less | 1.17 / 1.30 / 1.28 us (worse direction) | tt / ss_cold / ff_hot | schematic | monitor bench |
+| monitor_settling, after mon_en | 8 us or less | 0.19 / 0.22 / 0.16 us | tt / ss_cold / ff_hot | schematic | monitor bench |
+| monitor_current_on | 10 uA or less | 6.58 / 6.37 / 6.73 uA | tt / ss_cold / ff_hot | schematic | monitor bench |
+| monitor_current_off, ELEC anywhere in its range | within 50 nA | 1.41 / 1.38 / 1.65 nA | tt / ss_cold / ff_hot | schematic | monitor bench |
+| monitor_enable_charge, into ELEC at each enable edge | within 1 pC | +0.067 / +0.058 / +0.077 pC (largest) | tt / ss_cold / ff_hot | schematic | monitor bench |
+| hold_final, hold_pulses, hold_held, hold_fault, C_H started 14 mV below VREF | within 20 mV, 2 or more, 1, 0 | HOLD_TT_PLACEHOLDER | tt | extracted | hold deck |
+| hold_mismatch, rest voltage with insertion over a 5 Hz train, every sample | within 25 mV | HOLD_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | model from schematic and extracted block runs | mismatch command |
+
+Printed beside them, with no limit:
+
+| Figure | Value | Corner | Source | Run |
+|---|---|---|---|---|
+| Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | OFFSET_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | model | mismatch command |
+| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | HOLD_5HZ_PLACEHOLDER | tt | model | channel bench |
+| Hold stage from both sides at the other corners | HOLD_RUNS_PLACEHOLDER | ss_cold, ff_hot | extracted | `make hold` |
+
+Each pulse moves about 0.6 mV on the 200 nF electrode, so the stage ends within one pulse step
+inside the edge it approached.
 
 ## Trim
 
