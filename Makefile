@@ -199,10 +199,11 @@ doc/datasheet_offset.png: build/datasheet/train_tt.csv $(DATASHEET_GENERATOR) | 
 	  --run "make datasheet at $(DATASHEET_COMMIT)"
 
 # Rest voltage with and without insertion
-# One mismatch sample's figures, with the nominal monitor window added when the file has
-# no monitor edges of its own (set DATASHEET_HOLD_WINDOW_MV empty for a file that has them)
-DATASHEET_HOLD_SAMPLE ?= tests/cases/model_mismatch_tt_2v9_sample1.txt
-DATASHEET_HOLD_WINDOW_MV ?= 12
+# One mismatch sample's figures, by default the sample with the largest rest voltage
+# without insertion in the CI's mismatch run. DATASHEET_HOLD_WINDOW_MV adds a nominal
+# monitor window to a file that has no monitor edges of its own.
+DATASHEET_HOLD_SAMPLE ?= doc/datasheet/mismatch_sample_7.txt
+DATASHEET_HOLD_WINDOW_MV ?=
 
 build/datasheet/hold_figures.txt: $(DATASHEET_HOLD_SAMPLE)
 	@mkdir -p build/datasheet

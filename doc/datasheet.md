@@ -109,7 +109,7 @@ Every row of the specification is listed with its locked limit. The source says 
 simulated. "Extracted" means the two splitter cores as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit d547c8d, and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit b90ef2f, and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
@@ -127,12 +127,12 @@ figure is at trim 16 on both splitters unless the row says untrimmed.
 | booster_stability, both polarities at full scale and LSB | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | extracted | stability command |
 | tap_share of splitter_n, one full-scale sinking phase against 1/132 | -1 to 1 % | -0.25 / -0.29 / -0.15 % | tt / ss_cold / ff_hot | extracted | split bench |
 | tap_share of splitter_p, one full-scale sourcing phase against 1/132 | -1 to 1 % | -0.10 / -0.10 / -0.04 % | tt / ss_cold / ff_hot | extracted | split bench |
-| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
-| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -3.98 mV | tt | model | channel bench |
+| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0034 / -0.0008 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
+| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -4.05 mV | tt | model | channel bench |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | sequencer RTL in the model | sequencer bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | sequencer RTL | sequencer bench |
-| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 698.3 ns (699.3 ns at fast) | slow / fast | routed sequencer | flow command |
-| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | 0.284 ns (0.680 ns at slow) | slow / fast | routed sequencer | flow command |
+| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 697.9 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
+| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | 0.273 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
 | logic_route, routing and DRC violations | 0 | 0 | | routed sequencer | flow command |
 
 The compliance figure is below the simulator's relative tolerance (1e-4), so it says only that
@@ -159,7 +159,8 @@ lay between -0.014 and -0.009 nC, and every other figure of those runs met its r
 ## Cycle timing
 
 A rising edge of START in IDLE with a nonzero CODE starts one cycle. The code is latched then, so
-a later change of CODE never splits a cycle. Code 0 and a START while BUSY is high are ignored.
+a later change of CODE never splits a cycle. Code 0 with INSERT_EN low and a START while BUSY is
+high are ignored.
 
 | State | Length | Action |
 |---|---|---|
@@ -222,29 +223,29 @@ path gains no stage.
 
 The rows below are the project's own, beyond the specification. The monitor figures come from
 its bench (schematic, the monitor alone with its bias, level shifters and a 8 kOhm source) in the
-clean-clone CI CI_COMMIT_PLACEHOLDER, the hold stage from the whole channel on transistors with
+clean-clone CI at commit b90ef2f, the hold stage from the whole channel on transistors with
 the extracted splitter cores, and the rest voltages from the real-number model.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | window_high, upper edge from VREF (trip and release) | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
 | window_low, lower edge from VREF (trip and release) | 6 to 20 mV | 12.15 / 12.85 / 11.25 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
-| window_high_mismatch, window_low_mismatch, mean +- 3 sigma | 6 to 20 mV | WINDOW_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | schematic | mismatch command |
+| window_high_mismatch, window_low_mismatch, mean +- 3 sigma | 6 to 20 mV | 9.64 to 13.93 mV (upper), 9.65 to 14.35 mV (lower) | tt, 2.9 V, 30 samples | schematic | mismatch command |
 | monitor_recovery, from 50 mV beyond the opposite edge to 0.3 mV beyond its own | 8 us or less | 1.17 / 1.30 / 1.28 us (worse direction) | tt / ss_cold / ff_hot | schematic | monitor bench |
 | monitor_settling, after mon_en | 8 us or less | 0.19 / 0.22 / 0.16 us | tt / ss_cold / ff_hot | schematic | monitor bench |
 | monitor_current_on | 10 uA or less | 6.58 / 6.37 / 6.73 uA | tt / ss_cold / ff_hot | schematic | monitor bench |
 | monitor_current_off, ELEC anywhere in its range | within 50 nA | 1.41 / 1.38 / 1.65 nA | tt / ss_cold / ff_hot | schematic | monitor bench |
 | monitor_enable_charge, into ELEC at each enable edge | within 1 pC | +0.067 / +0.058 / +0.077 pC (largest) | tt / ss_cold / ff_hot | schematic | monitor bench |
-| hold_final, hold_pulses, hold_held, hold_fault, C_H started 14 mV below VREF | within 20 mV, 2 or more, 1, 0 | HOLD_TT_PLACEHOLDER | tt | extracted | hold deck |
-| hold_mismatch, rest voltage with insertion over a 5 Hz train, every sample | within 25 mV | HOLD_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | model from schematic and extracted block runs | mismatch command |
+| hold_final, hold_pulses, hold_held, hold_fault, C_H started 14 mV below VREF | within 20 mV, 2 or more, 1, 0 | -12.15 mV after 3 source pulses, none of the wrong polarity, HELD 1, FAULT 0 | tt | extracted | hold deck |
+| hold_mismatch, rest voltage with insertion over a 5 Hz train, every sample | within 25 mV | -12.93 to +11.34 mV | tt, 2.9 V, 30 samples | model from schematic and extracted block runs | mismatch command |
 
 Printed beside them, with no limit:
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
-| Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | OFFSET_MISMATCH_PLACEHOLDER | tt, 2.9 V, 30 samples | model | mismatch command |
-| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | HOLD_5HZ_PLACEHOLDER | tt | model | channel bench |
-| Hold stage from both sides at the other corners | HOLD_RUNS_PLACEHOLDER | ss_cold, ff_hot | extracted | `make hold` |
+| Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | -49.9 to +52.1 mV | tt, 2.9 V, 30 samples | model | mismatch command |
+| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | -4.05 mV, inside the window, so no pulses | tt | model | channel bench |
+| Hold stage from both sides at the other corners | Every hold row met in all five runs, 2 to 5 pulses, final -12.78 to +12.76 mV (doc/notes/hold-runs.md) | ss_cold, ff_hot | extracted | `make hold` |
 
 Each pulse moves about 0.6 mV on the 200 nF electrode, so the stage ends within one pulse step
 inside the edge it approached.
@@ -326,6 +327,16 @@ removes that difference.
 The electrode offset from VREF at the end of each cycle of a 5 Hz train at tt and trim 16, from
 the real-number model, with the block runs of the channel bench at tt as its parameters.
 
+### Electrode rest voltage with and without insertion
+
+![Electrode rest voltage over a 5 Hz train](datasheet_hold.png)
+
+The electrode's rest voltage after each cycle of a 5 Hz full-scale train, untrimmed, for mismatch
+sample 7 of the mismatch command (tt, 2.9 V), the sample with the largest rest voltage without
+insertion. The real-number model runs on that sample's block runs, monitor window included
+(10.75 mV and 11.25 mV). Without insertion the electrode settles at +52.1 mV. With INSERT_EN high
+it is held at +10.7 mV, just inside the upper edge, with a pulse every few cycles.
+
 ### Splitter layouts
 
 ![splitter_n](splitter_n.png)
@@ -340,5 +351,7 @@ in the layout note "Drawn splitter cores".
 `make datasheet` runs the generator's own tests and then makes every plot above except the
 splitter pictures. The plots of the model need `make model` and `make model-codes`. The residual
 plot takes the code logs of the last own-test run and of `make codes`, and a channel run of its
-own at tt, and runs each one that is missing (16 to 24 CPU minutes a run). The two sweeps, the
+own at tt, and runs each one that is missing (16 to 24 CPU minutes a run). The hold plot takes
+the figures of one mismatch sample from doc/datasheet/mismatch_sample_7.txt, kept from the CI's
+mismatch run as its first lines say. The two sweeps, the
 tests and the plotting took 9.1 CPU minutes at commit 0a74bcc, almost all of it in the sweeps.
