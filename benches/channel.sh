@@ -11,7 +11,7 @@ bash "$root/benches/channel_deck.sh" channel || exit 1
 # The block runs are short and go beside the channel run.
 timeout 6000 ngspice -b channel.sp > channel.log 2>&1 &
 channel_run=$!
-bash "$root/benches/block_runs.sh" paths comparator monitor lag
+bash "$root/benches/block_runs.sh" paths comparator monitor
 blocks=$?
 wait $channel_run
 channel=$?

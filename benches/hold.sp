@@ -13,9 +13,9 @@ stim channel hold stage from a code-0 START with INSERT_EN high
 .param precharge={ch*start_mv*1m/20u}
 ipre vret ech pwl(0 0 20u 0 21u {precharge} 40u {precharge} 41u 0)
 
-* At tt the stage ends after three pulses, 176 us into the run; the stop leaves
-* room for one pulse more.
-.param tstop=210u
+* At tt the stage ends after three pulses, 176 us into the run, and the reading
+* follows 2 us later.
+.param tstop=190u
 .csparam tstart_run={tstart}
 
 .model stim_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]

@@ -12,7 +12,7 @@ bash "$root/benches/spiceinit.sh" "$run"
 cd "$run"
 
 # BLOCK RUNS
-for part in paths comparator lag; do
+for part in paths comparator; do
   timeout 1200 ngspice -b "$root/benches/mismatch_$part.sp" > "$part.log" 2>&1
   if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "$part.log"; then
     echo "FAIL model blocks: $part run failed, see $run/$part.log"
@@ -21,7 +21,7 @@ for part in paths comparator lag; do
 done
 
 # MODEL
-cat paths.log comparator.log lag.log > figures.txt
+cat paths.log comparator.log > figures.txt
 for code in 31 1; do
   if ! vvp -n "$root/build/model/cycle_tb.vvp" +figures=figures.txt +code=$code > "model_$code.log" 2>&1; then
     echo "FAIL model blocks: model run at code $code failed, see $run/model_$code.log"

@@ -61,15 +61,15 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 
 ## Results
 
-The figures below come from `signoff run` in clean-clone runs of `.ci/run`
-(empty HOME) at commits d547c8d, 0bd31de, 89d4f9d, df036b5, 4e8a017 and
-8daf72e, which gave the same figures, in ngspice with the kit's models. The two
+The figures below come from `signoff run` in the clean-clone run of `.ci/run`
+(empty HOME) at commit b90ef2f, in ngspice with the kit's models. The earlier
+clean-clone runs at d547c8d to 8daf72e gave the same transistor figures. The two
 splitter cores are simulated as their extracted layouts (capacitance only),
 every other block from its transistor schematic. Open items are listed in
 signoff/pending, which `make test` prints. No row of the specification is
-open. The crossings of the ranges, the 300 mismatch samples and the code runs are in
-doc/notes/crossings.md, doc/notes/code1-timeout-rate.md and
-doc/notes/code-runs.md.
+open. The crossings of the ranges, the 300 mismatch samples, the code runs and
+the hold runs are in doc/notes/crossings.md, doc/notes/code1-timeout-rate.md,
+doc/notes/code-runs.md and doc/notes/hold-runs.md.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -89,11 +89,27 @@ doc/notes/code-runs.md.
 | Booster phase margin | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | stability command |
 | Booster offset sigma | 0.35 mV or less | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
 | Splitter tap share error | within 1 % | -0.25 / -0.29 / -0.15 % (N), -0.10 / -0.10 / -0.04 % (P) | tt / ss_cold / ff_hot | split benches, extracted cores |
-| Model residual less the transistors' | within 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
-| Electrode offset at 5 Hz (stretch) | within 50 mV | -3.98 mV | tt | channel bench, model |
+| Model residual less the transistors' | within 0.05 nC | +0.0034 / -0.0008 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
+| Electrode offset at 5 Hz (stretch) | within 50 mV | -4.05 mV | tt | channel bench, model |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
-| Sequencer setup and hold slack, 5 % derate | 0 ns or more | 698.3 ns, 0.284 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
+| Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.9 ns, 0.273 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
 | Sequencer routing and DRC violations | 0 | 0 | | flow command |
+
+The hold mode has rows of the project's own:
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| Monitor window edges from VREF | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV (upper), 12.15 / 12.85 / 11.25 mV (lower) | tt / ss_cold / ff_hot | monitor bench |
+| Monitor window edges, mean +- 3 sigma | 6 to 20 mV | 9.64 to 14.35 mV | tt, 2.9 V, 30 samples | mismatch command |
+| Monitor recovery, settling | 8 us or less | 1.30 us, 0.22 us (worst corner, ss_cold) | every corner | monitor bench |
+| Monitor current on, off | 10 uA, 50 nA | 6.7 uA, 1.7 nA (worst corner, ff_hot) | every corner | monitor bench |
+| Charge into ELEC at a monitor enable edge | within 1 pC | 0.077 pC | ff_hot | monitor bench |
+| Hold stage from 14 mV below VREF | inside 20 mV, 2 or more pulses, none wrong, HELD, no FAULT | -12.15 mV, 3 pulses, 0, 1, 0 | tt | hold deck |
+| Rest voltage at 5 Hz with insertion, every sample | within 25 mV | -12.93 to +11.34 mV (-49.9 to +52.1 mV without) | tt, 2.9 V, 30 samples | mismatch command, model |
+| Rest voltage at 5 Hz with insertion, trimmed | | -4.05 mV (inside the window) | tt | channel bench, model |
+
+`make hold` ran the hold deck from both sides at ss_cold and ff_hot and from
+above at tt, and met every hold row (doc/notes/hold-runs.md).
 
 The datasheet (doc/datasheet.md) carries every row with its source and run,
 together with the pins, operating conditions, cycle timing, trim procedure and

@@ -1,6 +1,6 @@
 # Channel model
 
-The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs at the corner in question (the paths deck, the comparator deck, the electrode monitor deck and the lag deck), and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
+The real-number model (module stim_channel in model/stim_channel.sv) runs one channel around the sequencer's own RTL in Icarus. It carries the records that are too long for the transistor channel, such as the 5 Hz electrode offset, and its residual stands beside the transistor cycle in the channel bench. Every parameter comes from the block runs at the corner in question (the paths deck, the comparator deck, the electrode monitor deck and, in `make model-codes`, the lag deck), and the electrode is the specification's. The model is event-driven. Between two events every current is constant, so the integrator's record is linear in time and C_H follows R_F in closed form. A full-scale cycle costs about 0.1 CPU seconds.
 
 ## Equations
 
@@ -11,9 +11,9 @@ Each code-dependent figure is a straight line through its values at codes 1 and 
 - The record is a charge q on the feedback capacitance C(k), so OUT - SUM = q / C(k). The N tap raises it and the P tap lowers it. While the integrator reset is closed, q is 0, and when it opens q starts from the injection charge.
 - While the source path runs with the integrator open, SUM lags the ramp by a millivolt or two, so the unselected units and SUM's own capacitance hold part of the P tap's charge (the lag, L(k), about 90 fC at code 1). L(k) is added to q at the anodic turn-on and taken off again at the turn-off, so the comparator trips L(k) / I_tap later. The sink phase has the opposite lag, which returns to the record in the gap and leaves nothing at the trip, so it is left out.
 
-The lag pair comes from the lag deck (benches/mismatch_lag.sp), which runs the source path alone into the open integrator at code 31 and then at code 1, with the sink path off. It reads the held charge 2, 3 and 4 steps into each window (steps of 1 us at code 31 and 4 us at code 1) and carries it to its settled value by Aitken's rule. The deck costs about 40 CPU seconds at tt, at 3.3 V as at 2.9 V, against 55 for the paths deck. The channel bench, `make model-codes` and the model_blocks test run it.
+The lag pair comes from the lag deck (benches/mismatch_lag.sp), which runs the source path alone into the open integrator at code 31 and then at code 1, with the sink path off. It reads the held charge 2, 3 and 4 steps into each window (steps of 1 us at code 31 and 4 us at code 1) and carries it to its settled value by Aitken's rule. The deck costs about 40 CPU seconds at tt, at 3.3 V as at 2.9 V, against 55 for the paths deck. `make model-codes` runs it.
 
-The mismatch command leaves the lag deck out, because mismatch moves the integrator's dynamics little and the deck would add about 20 CPU minutes over 30 samples. Its model takes the lag pair as zero. At tt, 2.9 V without mismatch the deck gives lag_31 = -2.4 fC and lag_1 = 89 fC. Without them the residual at code 31 is 0.3 pC less negative (-0.0107 nC against -0.0111 nC), and at code 1 the residual is 11.7 pC lower and the anodic phase 3.84 us shorter (99.15 us against 102.99 us).
+The mismatch command, the channel bench and the model_blocks test leave the lag deck out, and their model takes the lag pair as zero. Mismatch moves the integrator's dynamics little, the deck would add about 20 CPU minutes over 30 samples, and at code 31, where the channel bench compares the model with the transistors, the lag moves the residual by 0.15 pC to 0.7 pC (table below). CI stays within its CPU allowance that way. At tt, 2.9 V without mismatch the deck gives lag_31 = -2.4 fC and lag_1 = 89 fC. Without them the residual at code 31 is 0.3 pC less negative (-0.0107 nC against -0.0111 nC), and at code 1 the residual is 11.7 pC lower and the anodic phase 3.84 us shorter (99.15 us against 102.99 us).
 - The comparator trips when q falls to C V_os. The crossing is planned from the slope of q, and the latch clears comparator_delay later, which turns DAC_P off at once.
 - The edge charges enter as steps at each enable edge. A cathodic edge takes its electrode charge from the electrode and adds its tap charge to the record. An anodic edge gives its electrode charge to the electrode and takes its tap charge from the record. The step at the anodic turn-on (design review, R17) is in edge_elec_p_on and edge_tap_p_on.
 - Over an interval Δ with current i, v_ch goes to v_ch e^(-x) + i R_F (1 - e^(-x)), with x = Δ / (R_F C_H). v_elec = v_ch + R_S i.
@@ -144,6 +144,6 @@ tests/model_test.py runs the testbenches on the equal-share case (tests/cases/mo
 
 tests/model_watchdog_tb.sv stops the clock for 20 us in the anodic phase and checks that DAC_P turns off 8.09 us after the last heartbeat edge, comes back with the next one, that the cycle still balances and ends with FAULT, and that a stop in idle is not flagged.
 
-tests/model_blocks.sh runs the paths, comparator and lag decks as they stand (tt, 2.9 V, 27 C, schematic splitters, no mismatch), the centre of the mismatch row, and the model at codes 31 and 1. Untrimmed, the cycle must end by the comparator with a residual within 0.1 nC, code 1 must last 90 us to 110 us, and both boosters must hold their systematic offsets within 0.5 mV. It gives -0.011 nC, 102.99 us and offsets under 3 uV. The planted fault booster_p_load_length (one degeneration resistor of booster_p's load at 690 um instead of 960 um) moves booster_offset_p_mv to -10.6 mV, the residual to -0.58 nC and code 1 to 35 us, and this test fails on all three.
+tests/model_blocks.sh runs the paths and comparator decks as they stand (tt, 2.9 V, 27 C, schematic splitters, no mismatch), the centre of the mismatch row, and the model at codes 31 and 1. Untrimmed, the cycle must end by the comparator with a residual within 0.1 nC, code 1 must last 90 us to 110 us, and both boosters must hold their systematic offsets within 0.5 mV. It gives -0.011 nC, 99.15 us and offsets under 3 uV. The planted fault booster_p_load_length (one degeneration resistor of booster_p's load at 690 um instead of 960 um) moves booster_offset_p_mv to -10.6 mV, the residual to -0.58 nC and code 1 to 35 us, and this test fails on all three.
 
 `make model-codes` runs the same block decks at 3.3 V and the model at every code, beside the transistor runs (note "Model residual at every code").
