@@ -294,7 +294,10 @@ eased for any of them.
        takes each sample's window from a DC sweep of a few seconds, the
        hold deck runs at tt only in CI (``make hold`` takes the other
        corners), and the integrator lag deck runs once a corner in the
-       channel bench rather than once a mismatch sample.
+       channel bench rather than once a mismatch sample. The clean-clone CI
+       took 205.1 CPU minutes with the lag deck still in the channel bench and
+       a 210 us hold deck, and 196.7 at 23656af once the lag deck served only
+       ``make model-codes`` and the hold deck stopped at 190 us.
      - total CPU time of ``.ci/run`` recorded in the README
    * - R27
      - One 120 pC pulse on a 10 nF electrode is 12 mV, as wide as the

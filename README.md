@@ -62,7 +62,7 @@ committed) and simulated after extraction; see doc/splitter_layout.md.
 ## Results
 
 The figures below come from `signoff run` in the clean-clone run of `.ci/run`
-(empty HOME) at commit b90ef2f, in ngspice with the kit's models. The earlier
+(empty HOME) at commit 23656af, in ngspice with the kit's models. The earlier
 clean-clone runs at d547c8d to 8daf72e gave the same transistor figures. The two
 splitter cores are simulated as their extracted layouts (capacitance only),
 every other block from its transistor schematic. Open items are listed in
@@ -89,8 +89,8 @@ doc/notes/code-runs.md and doc/notes/hold-runs.md.
 | Booster phase margin | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | stability command |
 | Booster offset sigma | 0.35 mV or less | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
 | Splitter tap share error | within 1 % | -0.25 / -0.29 / -0.15 % (N), -0.10 / -0.10 / -0.04 % (P) | tt / ss_cold / ff_hot | split benches, extracted cores |
-| Model residual less the transistors' | within 0.05 nC | +0.0034 / -0.0008 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
-| Electrode offset at 5 Hz (stretch) | within 50 mV | -4.05 mV | tt | channel bench, model |
+| Model residual less the transistors' | within 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
+| Electrode offset at 5 Hz (stretch) | within 50 mV | -3.98 mV | tt | channel bench, model |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
 | Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.9 ns, 0.273 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
 | Sequencer routing and DRC violations | 0 | 0 | | flow command |
@@ -106,7 +106,7 @@ The hold mode has rows of the project's own:
 | Charge into ELEC at a monitor enable edge | within 1 pC | 0.077 pC | ff_hot | monitor bench |
 | Hold stage from 14 mV below VREF | inside 20 mV, 2 or more pulses, none wrong, HELD, no FAULT | -12.15 mV, 3 pulses, 0, 1, 0 | tt | hold deck |
 | Rest voltage at 5 Hz with insertion, every sample | within 25 mV | -12.93 to +11.34 mV (-49.9 to +52.1 mV without) | tt, 2.9 V, 30 samples | mismatch command, model |
-| Rest voltage at 5 Hz with insertion, trimmed | | -4.05 mV (inside the window) | tt | channel bench, model |
+| Rest voltage at 5 Hz with insertion, trimmed | | -3.98 mV (inside the window) | tt | channel bench, model |
 
 `make hold` ran the hold deck from both sides at ss_cold and ff_hot and from
 above at tt, and met every hold row (doc/notes/hold-runs.md).
@@ -122,16 +122,23 @@ gigaohms.
 
 ## CPU time
 
-The last clean-clone `.ci/run`, at commit 8daf72e, took 156.7 CPU minutes
-(`/usr/bin/time`, user and system, 31.4 minutes of wall time on an otherwise
-idle 8-core machine), with 86 own tests passed and none failed; the one
-before, at 4e8a017, took 165.6 CPU minutes. That is within
-the allowance of 200 CPU minutes. One content has measured differently from
-run to run and from machine to machine: the same benches and tests took 191.4
-(0bd31de) and 208.2 CPU minutes (89d4f9d) on one machine and 179.5 (df036b5)
-on another. For that reason the whole-channel test at code 1 (17.8 CPU minutes
-in that CI) and the two power-up tests (9.0) now run outside CI, by `make
-codes` and `make powerup`.
+The last clean-clone `.ci/run`, at commit 23656af, took 196.7 CPU minutes
+(`/usr/bin/time`, user and system, 38.2 minutes of wall time on an otherwise
+idle 8-core machine), with 119 own tests passed and none failed. That is within
+the allowance with 3.3 minutes to spare, so the margin is thin. The one
+before, at b90ef2f, took 205.1 CPU minutes (41.7 minutes of wall time), over the
+allowance of 200, with the hold deck stopping at 210 us and the integrator lag
+deck in the channel bench and in the model_blocks test. The lag deck then moved
+to `make model-codes` alone and the hold deck's stop to 190 us. The electrode
+hold added the hold deck (about 20 CPU minutes at tt), the monitor bench (10 s
+a corner), the monitor's block run in each mismatch sample and channel corner
+(3 to 7 s) and the model's train with insertion (1 to 3 s a sample). Before the
+hold mode, the clean-clone CI at 8daf72e took 156.7 CPU minutes and at 4e8a017
+165.6. One content has measured differently from run to run and from machine
+to machine: the same benches and tests took 191.4 (0bd31de) and 208.2 CPU
+minutes (89d4f9d) on one machine and 179.5 (df036b5) on another. For that
+reason the whole-channel test at code 1 and the two power-up tests run outside
+CI, by `make codes` and `make powerup`.
 Earlier runs took 172.9 CPU minutes at 0527b99, before the model, the flow and
 their faults, and 209.7 at 278d265 with reset_in_gap still in CI.
 The figures below marked "in the CI at df036b5" were taken by `/usr/bin/time`
@@ -156,6 +163,10 @@ in the same days:
 | `make clock-stop-anodic` (outside CI) | tt | 18.2 min | schematic, splitter bus wiring |
 | `make reset-in-gap` (outside CI) | tt | about 16 min (wall, quiet machine) | schematic, splitter bus wiring |
 | `make model-codes` (outside CI) | tt | about 1.3 min | schematic block runs, model |
+| hold deck | tt | about 20 min (21.8 min of wall time in the CI at b90ef2f, stop at 210 us) | extracted splitters |
+| monitor bench | each corner | 9 to 11 s | schematic |
+| lag deck (`make model-codes` only) | tt | about 40 s | schematic |
+| `make hold` (outside CI), one run | ss_cold, ff_hot, tt | 20 to 30 min (five at once beside a CI run, at 71027d4) | extracted splitters |
 | `make datasheet` (outside CI), electrode sweeps, tests and plots | tt, ss_cold | 9.1 min (4.1 to 4.4 min a sweep) | extracted splitters |
 
 RST_N must be held low for at least 50 us after VDD is in range, because the

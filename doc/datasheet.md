@@ -109,7 +109,7 @@ Every row of the specification is listed with its locked limit. The source says 
 simulated. "Extracted" means the two splitter cores as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit b90ef2f, and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit 23656af, and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
@@ -127,8 +127,8 @@ figure is at trim 16 on both splitters unless the row says untrimmed.
 | booster_stability, both polarities at full scale and LSB | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | extracted | stability command |
 | tap_share of splitter_n, one full-scale sinking phase against 1/132 | -1 to 1 % | -0.25 / -0.29 / -0.15 % | tt / ss_cold / ff_hot | extracted | split bench |
 | tap_share of splitter_p, one full-scale sourcing phase against 1/132 | -1 to 1 % | -0.10 / -0.10 / -0.04 % | tt / ss_cold / ff_hot | extracted | split bench |
-| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0034 / -0.0008 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
-| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -4.05 mV | tt | model | channel bench |
+| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
+| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -3.98 mV | tt | model | channel bench |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | sequencer RTL in the model | sequencer bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | sequencer RTL | sequencer bench |
 | logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 697.9 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
@@ -223,7 +223,7 @@ path gains no stage.
 
 The rows below are the project's own, beyond the specification. The monitor figures come from
 its bench (schematic, the monitor alone with its bias, level shifters and a 8 kOhm source) in the
-clean-clone CI at commit b90ef2f, the hold stage from the whole channel on transistors with
+clean-clone CI at commit 23656af, the hold stage from the whole channel on transistors with
 the extracted splitter cores, and the rest voltages from the real-number model.
 
 | Row | Limit | Figure | Corner | Source | Run |
@@ -244,7 +244,7 @@ Printed beside them, with no limit:
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
 | Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | -49.9 to +52.1 mV | tt, 2.9 V, 30 samples | model | mismatch command |
-| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | -4.05 mV, inside the window, so no pulses | tt | model | channel bench |
+| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | -3.98 mV, inside the window, so no pulses | tt | model | channel bench |
 | Hold stage from both sides at the other corners | Every hold row met in all five runs, 2 to 5 pulses, final -12.78 to +12.76 mV (doc/notes/hold-runs.md) | ss_cold, ff_hot | extracted | `make hold` |
 
 Each pulse moves about 0.6 mV on the 200 nF electrode, so the stage ends within one pulse step
