@@ -84,13 +84,22 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: build/layout/splitter_n.gds build/layout/splitter_p.gds
+DRAWN := splitter_n splitter_p booster_n booster_p comparator integrator electrode_monitor
 
-build/layout/splitter_%.gds: layout/splitter.py
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+
+build/layout/splitter_%.gds: layout/splitter.py layout/drawing.py
 	$(PYTHON_EXE) layout/splitter.py $*
 
+build/layout/booster_%.gds: layout/booster.py layout/drawing.py
+	$(PYTHON_EXE) layout/booster.py $*
+
+build/layout/comparator.gds build/layout/integrator.gds build/layout/electrode_monitor.gds: \
+    build/layout/%.gds: layout/%.py layout/drawing.py
+	$(PYTHON_EXE) layout/$*.py
+
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py splitter_n splitter_p
+	$(PYTHON_EXE) layout/picture.py $(DRAWN)
 
 test: layout
 signoff: layout

@@ -1,23 +1,7 @@
 import os
 import sys
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path.insert(0, kit + "/python")
-sys.path.insert(0, kit + "/python/pycell4klayout-api/source/python")
-import klayout.db as db
-import sg13g2_pycell_lib  # registers the SG13_dev library
-
-# LAYERS
-DRAWING = {
-    "activ": (1, 0), "thickgateox": (44, 0), "gatpoly": (5, 0), "cont": (6, 0),
-    "nwell": (31, 0), "nbulay": (32, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-TEXT = {"metal1": (8, 25), "metal3": (30, 25), "metal5": (67, 25), "topmetal1": (126, 25)}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+from drawing import Drawing
 
 # ARRAY GEOMETRY (um)
 ROW_PITCH = 2.6
@@ -112,59 +96,6 @@ TRACKS = ["VSS", "MAIN", "COM", "VDD", "TG0", "TG1", "TG2", "TG3", "TG4",
           "TB0", "TB1", "TB2", "TB3", "TB4", "T0", "T1", "T2", "T3", "T4",
           "EN", "ENB", "IB", "REPX", "GT", "TAP", "SUM"]
 PORTS = ["VDD", "VSS", "SUM", "EN", "IB", "T0", "T1", "T2", "T3", "T4"]
-
-
-def dbu(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*spec) for key, spec in DRAWING.items()}
-        self.texts = {key: self.layout.layer(*spec) for key, spec in TEXT.items()}
-        self.pcells = {}
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.pcells[key]
-
-    def place(self, cell, x, y, into=None, mirror=False):
-        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, dbu(x), dbu(y))
-        (into or self.top).insert(db.CellInstArray(cell.cell_index(), trans))
-
-    def box(self, layer, x1, y1, x2, y2, into=None):
-        shape = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
-        (into or self.top).shapes(self.layers[layer]).insert(shape)
-
-    def square(self, layer, x, y, size, into=None):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, into)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.texts[layer]).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
-
-    def stack(self, x, y, low, high, into=None, pair=False):
-        """Vias and landing pads from metal index low up to high at one point."""
-        for level in range(low, high):
-            if pair:
-                for offset in (-0.205, 0.205):
-                    self.square(VIAS[level], x, y + offset, 0.19, into)
-                for metal in (level, level + 1):
-                    half = 0.155 if metal == 0 else 0.195
-                    self.box(METALS[metal], x - half, y - 0.4, x + half, y + 0.4, into)
-                continue
-            if VIAS[level] == "topvia1":
-                self.square("topvia1", x, y, 0.42, into)
-                self.square("metal5", x, y, 0.62, into)
-                self.square("topmetal1", x, y, 1.64, into)
-                continue
-            self.square(VIAS[level], x, y, 0.19, into)
-            for metal in (level, level + 1):
-                self.square(METALS[metal], x, y, 0.31 if metal == 0 else 0.39, into)
 
 
 # UNIT CELLS
@@ -407,10 +338,7 @@ def draw_splitter(polarity, path):
     gap = 0.6
 
     def place_tie(x1, y1, x2, y2):
-        cell = drawing.pcell(tie, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
-        drawing.place(cell, x1, y1)
-        metal = cell.dbbox_per_layer(drawing.layers["metal1"])
-        return metal.left + x1, metal.bottom + y1, metal.right + x1, metal.top + y1
+        return drawing.tie(tie[0], x1, y1, x2, y2)
 
     low = place_tie(left - thick, bottom - thick, right + thick, bottom)
     high = place_tie(left - thick, top, right + thick, top + thick)
@@ -534,7 +462,7 @@ def draw_splitter(polarity, path):
         if net in PORTS:
             drawing.label("metal3", net, min(xs) - 0.1, y)
 
-    drawing.layout.write(path)
+    drawing.write(path)
 
 
 if __name__ == "__main__":
