@@ -1,6 +1,6 @@
 stim comparator trip to DAC off at full scale
 .param rout=8k
-.param tramp=1u trdy=1.5u tset=3u tstep=14u tstop=26u
+.param tramp=1u trdy=1.5u tset=3u tstep=14u tstop=17u
 .param overdrive=10m slope=9.1k
 
 * SUPPLIES AND REFERENCES
