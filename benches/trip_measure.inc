@@ -4,7 +4,7 @@
 * through vmeas; OUT is out_step or out_ramp. tstep_at is when OUT crosses SUM.
 .control
 save v(out_step) v(out_ramp) i(v.xstep.vmeas) i(v.xramp.vmeas) v(xstep.sum) v(xramp.sum)
-tran 1n $&tstop_run 0 20n
+tran 1n $&tstop_run 0 5n
 let istep = i(v.xstep.vmeas)
 let iramp = i(v.xramp.vmeas)
 let dstep = v(out_step) - v(xstep.sum)
