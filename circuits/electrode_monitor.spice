@@ -20,11 +20,6 @@ XRH VH VREF VSS rppd w=1u l=21.2u b=3                          ; 23 kOhm, 12 mV 
 XRL VREF VL VSS rppd w=1u l=21.2u b=3
 XMNL VL NB VSS VSS sg13_hv_nmos w=2u l=8u
 
-* ESTIMATED WIRE LOADS
-XWVH VH VSS cparasitic c=10f
-XWVL VL VSS cparasitic c=10f
-XWNB NB VSS cparasitic c=10f
-
 * COMPARATORS
 XCH VDD VSS ELEC VH PB EN ENB ABOVE electrode_monitor_comparator
 XCL VDD VSS VL ELEC PB EN ENB BELOW electrode_monitor_comparator
@@ -71,12 +66,6 @@ XPOB OUT ENB X VDD sg13_hv_pmos w=2u l=0.45u
 * B2 low and O high, so the output stage's gates do not float while the tails are off.
 XOFFB B2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XOFFO O EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
-
-* ESTIMATED WIRE LOADS
-XWA1 A1 VSS cparasitic c=5f
-XWA2 A2 VSS cparasitic c=5f
-XWB2 B2 VSS cparasitic c=5f
-XWO O VSS cparasitic c=5f
 
 .ends electrode_monitor_comparator
 
