@@ -10,12 +10,12 @@ status=0
 for part in booster integrator; do
   bash "$root/benches/corner_deck.sh" "$root/benches/stability_$part.sp" "stability_$part.sp"
   timeout 1200 ngspice -b "stability_$part.sp" > "stability_$part.log" 2>&1
-  figure=$(grep -E "^${part}_pm_deg = [-0-9.eE+]+$" "stability_$part.log")
-  if [ $? -ne 0 ] || [ -z "$figure" ]; then
-    echo "stability of the $part loop: no figure, see $SIGNOFF_DIR/stability_$part.log"
+  figure=$(sed -n -E "s/^(${part}_)?pm_deg = ([-0-9.eE+]+)$/\2/p" "stability_$part.log")
+  if [ "$(echo "$figure" | grep -c .)" -ne 1 ]; then
+    echo "stability of the $part loop: no single figure, see $SIGNOFF_DIR/stability_$part.log"
     status=1
   else
-    echo "$figure"
+    echo "${part}_pm_deg = $figure"
   fi
 done
 exit $status

@@ -1,11 +1,6 @@
-integrator loop gain at codes 1 and 31, integrate and reset
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
+integrator loop phase margin at codes 1 and 31, integrate and reset
 .include circuits/integrator.spice
 .include circuits/comparator.spice
-.param vdd=3.3
-.temp 27
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -38,7 +33,10 @@ cbreak test xint.vp 1
 lhold out hold 1g
 voffset hold sum 0
 
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground. The extraction leaves each
+* resistor body as a net with no DC path, and without the shunt the operating
+* point at code 1 falls back to a transient one and no margin is measured.
+.option method=gear reltol=1e-4 rshunt=1e13
 .control
 let pmworst = 1000
 let failed = 0
@@ -100,7 +98,7 @@ foreach case 1 2 3 4 5 6
 end
 
 if failed = 0
-  echo "integrator_pm_deg = $&pmworst"
+  echo "pm_deg = $&pmworst"
 else
   echo "loop gain could not be measured in every case"
 end

@@ -25,7 +25,12 @@ XCC NZ OUT cap_cmim w=45u l=45u                                ; 3 pF, about 1.3
 * Integrate keeps the wide loop that holds SUM within about 1 mV on the ramp.
 XSC NX RSTB N1 VDD sg13_hv_pmos w=2u l=0.4u
 XRZR NX NY VSS rhigh w=0.5u l=20u                              ; about 58 kOhm
-XCCR NY OUT cap_cmim w=110u l=110u                             ; 18 pF
+* The 18 pF is drawn as four units of 55 um, since a single MIM may not exceed
+* 5625 um2 (MIM.g).
+XCCR_0 NY OUT cap_cmim w=55u l=55u
+XCCR_1 NY OUT cap_cmim w=55u l=55u
+XCCR_2 NY OUT cap_cmim w=55u l=55u
+XCCR_3 NY OUT cap_cmim w=55u l=55u
 
 * RESET SWITCH
 XIRN RSTB RST VSS VSS sg13_hv_nmos w=2u l=0.45u
@@ -42,7 +47,6 @@ XO0P BP0 B0B OUT VDD sg13_hv_pmos w=2u l=0.4u m=1
 XR0N BP0 B0B VREF VSS sg13_hv_nmos w=1u l=0.45u m=1
 XR0P BP0 B0 VREF VDD sg13_hv_pmos w=2u l=0.4u m=1
 XC0_0 SUM BP0 cap_cmim w=40.77u l=40.77u
-XW0 BP0 VSS cparasitic c=12f
 
 XI1 B1B B1 VDD VSS integrator_inverter
 XO1N BP1 B1 OUT VSS sg13_hv_nmos w=1u l=0.45u m=2
@@ -51,7 +55,6 @@ XR1N BP1 B1B VREF VSS sg13_hv_nmos w=1u l=0.45u m=2
 XR1P BP1 B1 VREF VDD sg13_hv_pmos w=2u l=0.4u m=2
 XC1_0 SUM BP1 cap_cmim w=40.77u l=40.77u
 XC1_1 SUM BP1 cap_cmim w=40.77u l=40.77u
-XW1 BP1 VSS cparasitic c=24f
 
 XI2 B2B B2 VDD VSS integrator_inverter
 XO2N BP2 B2 OUT VSS sg13_hv_nmos w=1u l=0.45u m=4
@@ -62,7 +65,6 @@ XC2_0 SUM BP2 cap_cmim w=40.77u l=40.77u
 XC2_1 SUM BP2 cap_cmim w=40.77u l=40.77u
 XC2_2 SUM BP2 cap_cmim w=40.77u l=40.77u
 XC2_3 SUM BP2 cap_cmim w=40.77u l=40.77u
-XW2 BP2 VSS cparasitic c=48f
 
 XI3 B3B B3 VDD VSS integrator_inverter
 XO3N BP3 B3 OUT VSS sg13_hv_nmos w=1u l=0.45u m=8
@@ -77,7 +79,6 @@ XC3_4 SUM BP3 cap_cmim w=40.77u l=40.77u
 XC3_5 SUM BP3 cap_cmim w=40.77u l=40.77u
 XC3_6 SUM BP3 cap_cmim w=40.77u l=40.77u
 XC3_7 SUM BP3 cap_cmim w=40.77u l=40.77u
-XW3 BP3 VSS cparasitic c=96f
 
 XI4 B4B B4 VDD VSS integrator_inverter
 XO4N BP4 B4 OUT VSS sg13_hv_nmos w=1u l=0.45u m=16
@@ -100,11 +101,6 @@ XC4_12 SUM BP4 cap_cmim w=40.77u l=40.77u
 XC4_13 SUM BP4 cap_cmim w=40.77u l=40.77u
 XC4_14 SUM BP4 cap_cmim w=40.77u l=40.77u
 XC4_15 SUM BP4 cap_cmim w=40.77u l=40.77u
-XW4 BP4 VSS cparasitic c=192f
-
-* ESTIMATED WIRE LOADS
-XWS SUM VSS cparasitic c=150f
-XWO OUT VSS cparasitic c=100f
 
 .subckt integrator_inverter Y A VDD VSS
 XN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
