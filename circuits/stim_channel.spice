@@ -106,10 +106,9 @@ xlatch VDD VSS aset trip astop rdy anodic_q anodic_off latch
 
 * ESTIMATED WIRE LOADS
 * The electrode pad route is the long net; the logic nets cross the channel once.
-* The drawn splitter cores carry their own com, tap and main wiring.
+* The drawn splitter cores carry their own com, tap and main wiring, and the drawn
+* integrator, whose array the comparator sits beside, carries SUM and OUT.
 xwelec ELEC VSS cparasitic c=400f
-xwsum SUM VSS cparasitic c=150f
-xwout OUT VSS cparasitic c=100f
 xwvref VREF VSS cparasitic c=150f
 xwan anodic_on VSS cparasitic c=120f
 xwenn en_n VSS cparasitic c=120f

@@ -142,38 +142,9 @@ def draw_row(drawing, row, y, gate_side):
             terminals.append((source if role == "source" else drain, strip, middle, channels[role]))
 
         # gate contact on the device's outer side
-        first, last = device["gate_x"]
-        strap = device["gate_y"]
-        if mirrored:
-            via = x + active_length(name) + 0.5
-            drawing.box("metal1", last - 0.15, strap - 0.15, via + 0.155, strap + 0.15)
-        else:
-            via = x - 0.5
-            drawing.box("metal1", via - 0.155, strap - 0.15, first + 0.15, strap + 0.15)
+        via, strap = drawing.gate_tab(device, x, x + active_length(name), mirrored)
         terminals.append((gate, via, strap, channels["gate"]))
     return terminals
-
-
-# GUARD RINGS
-def ring(drawing, kind, left, bottom, right, top):
-    """Tie pieces around a box, bridged on Metal1; returns each bar's Metal1 box."""
-    thick = 0.78 if kind == "p" else 1.0
-    # Pieces keep a gap, since abutted taps put their contacts too close.
-    gap = 0.6
-    bars = {
-        "bottom": drawing.tie(kind, left - thick, bottom - thick, right + thick, bottom),
-        "top": drawing.tie(kind, left - thick, top, right + thick, top + thick),
-        "left": drawing.tie(kind, left - thick, bottom + gap, left, top - gap),
-        "right": drawing.tie(kind, right, bottom + gap, right + thick, top - gap),
-    }
-    for side in ("left", "right"):
-        x1, y1, x2, y2 = bars[side]
-        drawing.box("metal1", x1, bars["bottom"][1], x2, y1 + 0.5)
-        drawing.box("metal1", x1, y2 - 0.5, x2, bars["top"][3])
-    if kind == "n":
-        for x in (left - thick, right):
-            drawing.box("nbulay", x - 0.24, bottom - thick - 0.24, x + thick + 0.24, top + thick + 0.24)
-    return bars
 
 
 # ROUTING
@@ -184,14 +155,7 @@ def route(drawing, terminals, tracks):
         if net not in tracks[channel]:
             raise SystemExit(f"no track for {net} in channel {channel}")
         track = tracks[channel][net]
-        if y <= track:
-            drawing.stack(x, y, 0, 1)
-            drawing.box("metal2", x - 0.1, y, x + 0.1, track)
-            drawing.stack(x, track, 1, 2)
-        else:
-            drawing.stack(x, y, 0, 3)
-            drawing.box("metal4", x - 0.1, track, x + 0.1, y)
-            drawing.stack(x, track, 2, 3)
+        drawing.drop(x, y, track)
         used.setdefault((channel, net), []).append(x)
 
     for (channel, net), xs in used.items():
@@ -221,7 +185,7 @@ def draw_comparator(path):
     signal_y = b_top + CHANNEL_MARGIN
     terminals += draw_row(drawing, "signal", signal_y, "above")
     n_top = signal_y + row_height("signal") + 0.57 + RING_GAP
-    n_bars = ring(drawing, "p", left, n_bottom, right, n_top)
+    n_bars = drawing.ring("p", left, n_bottom, right, n_top)
 
     # channel A, then the well with the loads and the output PMOS
     a_top = channel("A", n_top + 0.78 + CHANNEL_MARGIN)
@@ -231,9 +195,7 @@ def draw_comparator(path):
     p_top = pmos_y + row_height("pmos") + RING_GAP
     p_left, p_right = row_extent("pmos")
     p_left, p_right = p_left - RING_GAP, p_right + RING_GAP
-    p_bars = ring(drawing, "n", p_left, p_bottom, p_right, p_top)
-    drawing.box("nwell", p_left - 1.0 - NWELL_MARGIN, p_bottom - 1.0 - NWELL_MARGIN,
-                p_right + 1.0 + NWELL_MARGIN, p_top + 1.0 + NWELL_MARGIN)
+    p_bars = drawing.ring("n", p_left, p_bottom, p_right, p_top, nwell=NWELL_MARGIN)
 
     # Each ring's thick oxide is drawn as one piece over it, since the devices'
     # own oxide shapes are closer than their spacing rule.

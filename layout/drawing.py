@@ -106,12 +106,58 @@ class Drawing:
         return {"strips": strips, "gate_y": strap, "gate_x": (first, last),
                 "top": y + finger, "bottom": y}
 
+    def gate_tab(self, device, left, right, mirrored):
+        """Extends a gate strap past the device's outer end; returns the via point."""
+        first, last = device["gate_x"]
+        strap = device["gate_y"]
+        if mirrored:
+            via = right + 0.5
+            self.box("metal1", last - 0.15, strap - 0.15, via + 0.155, strap + 0.15)
+        else:
+            via = left - 0.5
+            self.box("metal1", via - 0.155, strap - 0.15, first + 0.15, strap + 0.15)
+        return via, strap
+
     def tie(self, kind, x1, y1, x2, y2, into=None):
         cell = self.pcell("ptap1" if kind == "p" else "ntap1",
                           w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
         self.place(cell, x1, y1, into)
         metal = cell.dbbox_per_layer(self.layers["metal1"])
         return metal.left + x1, metal.bottom + y1, metal.right + x1, metal.top + y1
+
+    def ring(self, kind, left, bottom, right, top, nwell=None):
+        """Tie bars around a box, bridged on Metal1; returns each bar's Metal1 box."""
+        thick = 0.78 if kind == "p" else 1.0
+        # Bars keep a gap, since abutted taps put their contacts too close.
+        gap = 0.6
+        bars = {
+            "bottom": self.tie(kind, left - thick, bottom - thick, right + thick, bottom),
+            "top": self.tie(kind, left - thick, top, right + thick, top + thick),
+            "left": self.tie(kind, left - thick, bottom + gap, left, top - gap),
+            "right": self.tie(kind, right, bottom + gap, right + thick, top - gap),
+        }
+        for side in ("left", "right"):
+            x1, y1, x2, y2 = bars[side]
+            self.box("metal1", x1, bars["bottom"][1], x2, y1 + 0.5)
+            self.box("metal1", x1, y2 - 0.5, x2, bars["top"][3])
+        if kind == "n":
+            for x in (left - thick, right):
+                self.box("nbulay", x - 0.24, bottom - thick - 0.24, x + thick + 0.24, top + thick + 0.24)
+            if nwell is not None:
+                self.box("nwell", left - thick - nwell, bottom - thick - nwell,
+                         right + thick + nwell, top + thick + nwell)
+        return bars
+
+    def drop(self, x, y, track):
+        """A terminal below its Metal3 track rises on Metal2, one above drops on Metal4."""
+        if y <= track:
+            self.stack(x, y, 0, 1)
+            self.box("metal2", x - 0.1, y, x + 0.1, track)
+            self.stack(x, track, 1, 2)
+        else:
+            self.stack(x, y, 0, 3)
+            self.box("metal4", x - 0.1, track, x + 0.1, y)
+            self.stack(x, track, 2, 3)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)

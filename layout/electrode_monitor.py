@@ -168,14 +168,7 @@ def draw_device(drawing, name, side, x, y, mirrored, gate_side):
             terminals.append((net(side, drain), strip, middle, channels[0]))
 
     # gate contact on the device's outer side
-    first, last = device["gate_x"]
-    strap = device["gate_y"]
-    if mirrored:
-        via = x + length(name) + 0.5
-        drawing.box("metal1", last - 0.15, strap - 0.15, via + 0.155, strap + 0.15)
-    else:
-        via = x - 0.5
-        drawing.box("metal1", via - 0.155, strap - 0.15, first + 0.15, strap + 0.15)
+    via, strap = drawing.gate_tab(device, x, x + length(name), mirrored)
     terminals.append((net(side, gate), via, strap, channels[1]))
     return terminals
 
@@ -241,30 +234,6 @@ def resistor_height():
     return 0.5 + 0.23 + SEGMENT_LENGTH + 0.28 + 0.8 + 0.15
 
 
-# GUARD RINGS
-def ring(drawing, kind, left, bottom, right, top):
-    """Tie pieces around a box, bridged on Metal1; returns each bar's Metal1 box."""
-    thick = 0.78 if kind == "p" else 1.0
-    # Pieces keep a gap, since abutted taps put their contacts too close.
-    gap = 0.6
-    bars = {
-        "bottom": drawing.tie(kind, left - thick, bottom - thick, right + thick, bottom),
-        "top": drawing.tie(kind, left - thick, top, right + thick, top + thick),
-        "left": drawing.tie(kind, left - thick, bottom + gap, left, top - gap),
-        "right": drawing.tie(kind, right, bottom + gap, right + thick, top - gap),
-    }
-    for side in ("left", "right"):
-        x1, y1, x2, y2 = bars[side]
-        drawing.box("metal1", x1, bars["bottom"][1], x2, y1 + 0.5)
-        drawing.box("metal1", x1, y2 - 0.5, x2, bars["top"][3])
-    if kind == "n":
-        for x in (left - thick, right):
-            drawing.box("nbulay", x - 0.24, bottom - thick - 0.24, x + thick + 0.24, top + thick + 0.24)
-        drawing.box("nwell", left - thick - NWELL_MARGIN, bottom - thick - NWELL_MARGIN,
-                    right + thick + NWELL_MARGIN, top + thick + NWELL_MARGIN)
-    return bars
-
-
 def bar_point(bars, side, x):
     x1, y1, x2, y2 = bars[side]
     return x, (y1 + y2) / 2
@@ -285,14 +254,7 @@ def route(drawing, terminals, tracks, risers):
 
     for name, x, y, channel in terminals:
         y_track = track(channel, name)
-        if y <= y_track:
-            drawing.stack(x, y, 0, 1)
-            drawing.box("metal2", x - 0.1, y, x + 0.1, y_track)
-            drawing.stack(x, y_track, 1, 2)
-        else:
-            drawing.stack(x, y, 0, 3)
-            drawing.box("metal4", x - 0.1, y_track, x + 0.1, y)
-            drawing.stack(x, y_track, 2, 3)
+        drawing.drop(x, y, y_track)
         used.setdefault((channel, name), []).append(x)
 
     for name, x, low, high in risers:
@@ -335,7 +297,7 @@ def draw_monitor(path):
     array = next(x for name, _, x, _ in row_places("n") if name == "RESISTORS")
     terminals += draw_resistors(drawing, array, n_y - 0.5)
     n_top = n_y + 0.57 + RING_GAP
-    n_bars = ring(drawing, "p", n_left, n_bottom, n_right, n_top)
+    n_bars = drawing.ring("p", n_left, n_bottom, n_right, n_top)
     draw_oxide(drawing, "n", n_y - max(finger(name) for name, _, _, _ in devices("n")), n_y + 0.6)
     terminals.append(("VSS", *bar_point(n_bars, "top", n_left + 0.4), "A"))
 
@@ -353,7 +315,7 @@ def draw_monitor(path):
         wells.setdefault(key, []).append((name, side, x, mirrored))
     for key, places in wells.items():
         left, right = extent(places)
-        bars = ring(drawing, "n", left - RING_GAP, p1_bottom, right + RING_GAP, p1_top)
+        bars = drawing.ring("n", left - RING_GAP, p1_bottom, right + RING_GAP, p1_top, nwell=NWELL_MARGIN)
         terminals.append((key, *bar_point(bars, "top", left - RING_GAP + 0.4), "B"))
 
     # channel B, then the tail sources from PB
@@ -365,7 +327,8 @@ def draw_monitor(path):
     p2_top = p2_y + p2_height + RING_GAP
     draw_oxide(drawing, "p2", p2_y - 0.6, p2_y + p2_height)
     p2_left, p2_right = extent(row_places("p2"))
-    p2_bars = ring(drawing, "n", p2_left - RING_GAP, p2_bottom, p2_right + RING_GAP, p2_top)
+    p2_bars = drawing.ring("n", p2_left - RING_GAP, p2_bottom, p2_right + RING_GAP, p2_top,
+                            nwell=NWELL_MARGIN)
     terminals.append(("VDD", *bar_point(p2_bars, "bottom", p2_left - RING_GAP + 0.4), "B"))
 
     # ENB reaches both channels through one riser left of every ring
