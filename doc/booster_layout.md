@@ -69,3 +69,11 @@ The loop benches (benches/loop_booster_n.sp and benches/loop_booster_p.sp) are t
 - The channel's configuration still simulates both boosters as schematics, so no channel figure has been taken with the drawn boosters.
 - No picture of the layouts is committed.
 - Mismatch was not simulated on the drawn boosters.
+
+## Picture
+
+![booster_n](booster_n.png)
+
+![booster_p](booster_p.png)
+
+Both pictures were made by `make layout-png` (layout/picture.py with the kit's layer properties, texts hidden) from the GDS of `make layout` at the same commit.

@@ -48,3 +48,9 @@ The drawn figures come from `signoff run signoff/comparator.toml`, which ended i
 Of the 232 fF, IB carries 68 fF, most of it the gate poly of the 21 bias fingers. The kit's Magic rules count a gate's poly over the channel at the poly-to-field rate of 87 aF/um2, so every gate net carries about 2 % of its gate oxide capacitance a second time. In a probe of one nmosHV of 2 um width, the extracted gate-to-bulk wiring capacitance was 3.81 fF at 10 um length and 0.90 fF at 2 um, which that rate over the channel and the poly's edges accounts for.
 
 Mismatch was not simulated on the drawn block.
+
+## Picture
+
+![comparator](comparator.png)
+
+The picture was made by `make layout-png` (layout/picture.py with the kit's layer properties, texts hidden) from the GDS of `make layout` at the same commit.

@@ -74,3 +74,9 @@ Recovery is the figure that moved most (limit 8 us). The design note "Monitor re
 Of the 625 fF, ELEC carries 82 fF and VH and VL about 45 fF each. Most of that is the gate poly of the input pairs, because the kit's Magic rules count a gate's poly over the channel at the poly-to-field rate of 87 aF/um2, about 2 % of the gate oxide capacitance a second time. The bodies of the rppd segments extract as 16 floating nodes with about 1.6 fF each to VSS, so the resistors' own capacitance does not load VH, VL or VREF in the extracted netlist.
 
 Mismatch was not simulated on the drawn block. The window mismatch rows of the channel's configuration still run on the schematic.
+
+## Picture
+
+![electrode_monitor](electrode_monitor.png)
+
+The picture was made by `make layout-png` (layout/picture.py with the kit's layer properties, texts hidden) from the GDS of `make layout` at the same commit.

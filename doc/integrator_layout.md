@@ -77,3 +77,9 @@ The row runs the channel's stability deck for the integrator, which prints the w
 ## In the channel
 
 The channel's configuration simulates the drawn integrator in every bench. The stability deck gave 81.86 deg at tt with it, equal to the row above.
+
+## Picture
+
+![integrator](integrator.png)
+
+The picture was made by `make layout-png` (layout/picture.py with the kit's layer properties, texts hidden) from the GDS of `make layout` at the same commit.
