@@ -82,5 +82,7 @@ XBP VDD 0 TAPP MAINP ELECP ENP IBP booster_p
 * The off trim stacks leave nodes held only by leakage, which the shunt makes solvable.
 .option method=gear reltol=1e-4 klu gshunt=1e-11
 
+* The run folder holds the array's unit list for the netlist in use.
+.include array_units.inc
 .include benches/mismatch_lag_measure.inc
 .end

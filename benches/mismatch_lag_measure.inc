@@ -23,25 +23,15 @@ while case < 2
   let code = codes[case]
 
   * FEEDBACK CAPACITANCE
-  * Code 31 selects every unit of the integrator's array, code 1 only XC0_0.
-  let cap = @c.xint.xc0_0.c1[capacitance]
+  * Code 31 selects every unit of the integrator's array, code 1 only bit 0's.
+  * The deck lists them in array_31 and array_1 (benches/array_units.py).
+  let cap = 0
   if code = 31
-    foreach unit @c.xint.xc1_0.c1[capacitance] @c.xint.xc1_1.c1[capacitance] @c.xint.xc2_0.c1[capacitance] @c.xint.xc2_1.c1[capacitance] @c.xint.xc2_2.c1[capacitance]
+    foreach unit $array_31
       let cap = cap + $unit
     end
-    foreach unit @c.xint.xc2_3.c1[capacitance] @c.xint.xc3_0.c1[capacitance] @c.xint.xc3_1.c1[capacitance] @c.xint.xc3_2.c1[capacitance] @c.xint.xc3_3.c1[capacitance]
-      let cap = cap + $unit
-    end
-    foreach unit @c.xint.xc3_4.c1[capacitance] @c.xint.xc3_5.c1[capacitance] @c.xint.xc3_6.c1[capacitance] @c.xint.xc3_7.c1[capacitance] @c.xint.xc4_0.c1[capacitance]
-      let cap = cap + $unit
-    end
-    foreach unit @c.xint.xc4_1.c1[capacitance] @c.xint.xc4_2.c1[capacitance] @c.xint.xc4_3.c1[capacitance] @c.xint.xc4_4.c1[capacitance] @c.xint.xc4_5.c1[capacitance]
-      let cap = cap + $unit
-    end
-    foreach unit @c.xint.xc4_6.c1[capacitance] @c.xint.xc4_7.c1[capacitance] @c.xint.xc4_8.c1[capacitance] @c.xint.xc4_9.c1[capacitance] @c.xint.xc4_10.c1[capacitance]
-      let cap = cap + $unit
-    end
-    foreach unit @c.xint.xc4_11.c1[capacitance] @c.xint.xc4_12.c1[capacitance] @c.xint.xc4_13.c1[capacitance] @c.xint.xc4_14.c1[capacitance] @c.xint.xc4_15.c1[capacitance]
+  else
+    foreach unit $array_1
       let cap = cap + $unit
     end
   end

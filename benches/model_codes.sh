@@ -12,6 +12,7 @@ bash "$root/benches/spiceinit.sh" "$run"
 cd "$run"
 
 # BLOCK RUNS AT 3.3 V
+python3 "$root/benches/array_units.py" "$root/circuits/integrator.spice" > array_units.inc || exit 1
 for part in paths comparator lag; do
   sed 's/^\.param vdd=2\.9$/.param vdd=3.3/' "$root/benches/mismatch_$part.sp" > "$part.sp"
   grep -q '^\.param vdd=3\.3$' "$part.sp" || { echo "no supply parameter in mismatch_$part.sp"; exit 1; }

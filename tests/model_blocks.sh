@@ -12,6 +12,7 @@ bash "$root/benches/spiceinit.sh" "$run"
 cd "$run"
 
 # BLOCK RUNS
+python3 "$root/benches/array_units.py" "$root/circuits/integrator.spice" > array_units.inc || exit 1
 for part in paths comparator; do
   timeout 1200 ngspice -b "$root/benches/mismatch_$part.sp" > "$part.log" 2>&1
   if [ $? -ne 0 ] || grep -q -E '^Error|[Tt]imestep too small|failed!' "$part.log"; then

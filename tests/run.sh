@@ -54,6 +54,7 @@ tests=(
   "model_error_garbled|python3 tests/model_error_test.py garbled"
   "model_error_not_finite|python3 tests/model_error_test.py not_finite"
   "model_error_no_file|python3 tests/model_error_test.py no_file"
+  "array_units|python3 tests/array_units_test.py schematic extracted wrong_bit no_bit no_integrator no_file"
   "model_blocks|bash tests/model_blocks.sh"
   "mismatch_paths_measure|bash tests/mismatch_measure.sh tests/mismatch_paths_measure_test.sp tests/cases/mismatch_paths_expected.txt"
   "mismatch_paths_measure_unsettled|bash tests/mismatch_measure.sh --expect-fail tests/mismatch_paths_measure_unsettled.sp"

@@ -60,3 +60,9 @@ xc4_14 a standin_unit
 xc4_15 a standin_unit
 .ends
 xint sum standin_array
+
+* The measurement's lists of the array's units
+.control
+set array_1 = ( @c.xint.xc0_0.c1[capacitance] )
+set array_31 = ( @c.xint.xc0_0.c1[capacitance] @c.xint.xc1_0.c1[capacitance] @c.xint.xc1_1.c1[capacitance] @c.xint.xc2_0.c1[capacitance] @c.xint.xc2_1.c1[capacitance] @c.xint.xc2_2.c1[capacitance] @c.xint.xc2_3.c1[capacitance] @c.xint.xc3_0.c1[capacitance] @c.xint.xc3_1.c1[capacitance] @c.xint.xc3_2.c1[capacitance] @c.xint.xc3_3.c1[capacitance] @c.xint.xc3_4.c1[capacitance] @c.xint.xc3_5.c1[capacitance] @c.xint.xc3_6.c1[capacitance] @c.xint.xc3_7.c1[capacitance] @c.xint.xc4_0.c1[capacitance] @c.xint.xc4_1.c1[capacitance] @c.xint.xc4_2.c1[capacitance] @c.xint.xc4_3.c1[capacitance] @c.xint.xc4_4.c1[capacitance] @c.xint.xc4_5.c1[capacitance] @c.xint.xc4_6.c1[capacitance] @c.xint.xc4_7.c1[capacitance] @c.xint.xc4_8.c1[capacitance] @c.xint.xc4_9.c1[capacitance] @c.xint.xc4_10.c1[capacitance] @c.xint.xc4_11.c1[capacitance] @c.xint.xc4_12.c1[capacitance] @c.xint.xc4_13.c1[capacitance] @c.xint.xc4_14.c1[capacitance] @c.xint.xc4_15.c1[capacitance] )
+.endc

@@ -18,7 +18,7 @@ a low rail (0.87 V and VDD - 1.34 V) for Newton to reach it.
 
 ## Fix
 
-The nodesets of benches/stability_booster.sp are the settled values of that transient run, with
+The nodesets of the booster stability deck (now one deck a polarity, benches/loop_booster_n.sp and benches/loop_booster_p.sp) are the settled values of that transient run, with
 the P side taken from VDD and SUM and OUT at VREF. The bench then converges at ff_hot_low with a
 booster margin of 60.5 deg (limit 45 deg). The stability command was rerun with the new nodesets
 at tt, ss_cold and ff_hot (figures in the crossings note and the README).
