@@ -56,7 +56,8 @@ xldbelow vdd vddd 0 below below_lv level_down
 .nodeset v(en)=2.9 v(enb)=0 v(xdut.nb)=0.79
 
 * The window's high-gain points need a path to ground at every node, or a sweep
-* point can fail every stepping method.
-.option rshunt=1e12 method=gear reltol=1e-4 klu
+* point can fail every stepping method. With the extracted monitor KLU lost the
+* first operating point in some mismatch samples, where the default solver finds it.
+.option rshunt=1e12 method=gear reltol=1e-4
 .include benches/mismatch_monitor_measure.inc
 .end

@@ -72,7 +72,7 @@ XBP VDD 0 TAPP MAINP ELECP EN IBP booster_p
 
 * SOLVER
 * The off trim stacks leave nodes held only by leakage, which the shunt makes solvable.
-.option method=gear reltol=5e-4 klu gshunt=1e-11
+.option method=gear reltol=1e-4 klu gshunt=1e-11
 
 * The run folder holds the array's unit list for the netlist in use.
 .include array_units.inc
