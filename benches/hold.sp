@@ -15,7 +15,7 @@ ipre vret ech pwl(0 0 20u 0 21u {precharge} 40u {precharge} 41u 0)
 
 * At tt the stage ends after three pulses, 176 us into the run, and the reading
 * follows 2 us later.
-.param tstop=190u
+.param tstop=184u
 .csparam tstart_run={tstart}
 
 .model stim_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
