@@ -2,7 +2,7 @@
 * Shared by the channel bench and the own tests that run the whole channel.
 .param code=31 insert=0
 .param ch=200n
-.param tramp=10u tclk=50u trst=60u tstart=65u tstop=315u
+.param tramp=10u tclk=50u trst=60u tstart=64.6u tstop=315u
 .param treset=1
 .csparam ch_value={ch}
 .csparam tstop_run={tstop}
@@ -20,7 +20,10 @@ rirefp iref_pin 0 20meg
 * LOGIC INPUTS AT VDDD
 * Sources reach the pins through 200 ohm, with 50 ns clock edges. RST_N is held
 * until the monitor's VDD power-on delay (about 30 us) has passed, and the clock
-* starts shortly before it is released. treset applies RST_N again.
+* starts shortly before it is released. treset applies RST_N again. START rises
+* 100 ns after a rising clock edge, as the pin timing allows. At 65 us it met the
+* clock's falling edge, where the extracted channel at ff_hot stalled at steps of a
+* few picoseconds.
 vclk clk_src 0 pulse(0 {vddd} {tclk+0.5u} 50n 50n 450n 1u)
 rclk clk_src clk 200
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+2n} {vddd} {treset} {vddd} {treset+2n} 0 {treset+2u} 0 {treset+2.002u} {vddd})
