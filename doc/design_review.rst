@@ -5,8 +5,9 @@ The plan of the channel was reviewed before design work by reviewers who had
 only the specification, the plan and the locked rows, and a second review of
 the plan followed. A third review read the built channel and the plan of the
 electrode hold (R23 to R30). Each row below is a case that held for the plan, with the
-fix that the design carries and the test or run that covers it. No limit was
-eased for any of them.
+fix that the design carries and the test or run that covers it. Rows L1 to L9
+are failing cases met while drawing the boosters, comparator, integrator and
+electrode monitor, each with its design note. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +328,66 @@ eased for any of them.
        capture. The monitor settles within 0.22 us of its enable at every
        corner.
      - sequencer_tb (clock counts); monitor bench (settling row); hold deck
+   * - L1
+     - The first drawn comparator tripped in 48.8 ns at tt against 34.9 ns on
+       its schematic, because neighbouring tracks swung in opposite
+       directions.
+     - minor
+     - The tracks of falling nets lie below VSS and those of rising nets
+       above it, at 1.0 um pitch: 40.5 ns at tt.
+     - comparator_trip in the comparator's configuration; trip bench
+   * - L2
+     - The first drawn monitor recovered in 1.74 us against 0.88 us on its
+       schematic, because the output NMOS sat 30 um from the output PMOS.
+     - minor
+     - The NMOS row was reordered: 1.41 us at every corner against 8 us.
+     - monitor bench (monitor_recovery)
+   * - L3
+     - The extracted integrator's loop found no operating point at code 1,
+       since each resistor body is a net joined only by capacitance.
+     - minor
+     - The stability deck sets rshunt=1e13, which moves no margin.
+     - integrator_loop in the integrator's configuration; stability command
+   * - L4
+     - The 18 pF reset capacitor as one MIM of 110 um breaks the kit's
+       largest MIM area (MIM.g).
+     - minor
+     - Four units of 55 um in the schematic and the layout.
+     - DRC and LVS of the integrator
+   * - L5
+     - The block decks read the array's capacitance by the schematic's
+       instance names, which the extraction renumbers, so every mismatch
+       sample and the channel's block runs failed.
+     - serious
+     - benches/array_units.py lists the units of each bit from the netlist
+       in use and checks their count.
+     - array_units test; mismatch command; channel bench
+   * - L6
+     - With the extracted boosters the two-polarity stability deck took
+       429 s at tt, its operating points found only by source stepping.
+     - minor
+     - The stability command runs the boosters' own loop decks: 163 s at tt.
+     - stability command; booster_loop in both boosters' configurations
+   * - L7
+     - The trip bench with a 20 ns step cap stalled in the rail ramp once the
+       comparator was extracted.
+     - minor
+     - The cap stays at 5 ns. The deck stops at 17 us, 3 us after the step.
+     - trip bench
+   * - L8
+     - The monitor's window sweep lost its first operating point on KLU in
+       one mismatch sample of the extracted monitor.
+     - minor
+     - The sweep uses the default solver, which moves no edge by more than
+       0.0003 mV.
+     - mismatch command (window_high_mismatch, window_low_mismatch)
+   * - L9
+     - Magic counts gate poly over the channel as wiring capacitance (about
+       2 % of the gate oxide capacitance a second time) and puts each rppd
+       body's capacitance on a net of its own.
+     - minor
+     - None in the design. The drawn figures are slightly pessimistic and
+       every row is met with them. The item stays on the pending list as a
+       tool row.
+     - the drawn and schematic figures side by side in each block's layout
+       note

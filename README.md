@@ -55,9 +55,31 @@ exactly as before, and every signed-off figure stands.
         --> ABOVE, BELOW --> level_down --> sequencer (INSERT_EN, HELD)
 ```
 
-The splitter_n and splitter_p cores are drawn in common centroid from the
-kit's device cells by layout/splitter.py (`make layout`, GDS never
-committed) and simulated after extraction; see doc/splitter_layout.md.
+Seven of the fifteen leaf cells are drawn from the kit's device cells, one
+short script a block in layout/ (`make layout`, GDS never committed), and every
+bench of the channel simulates them after extraction (capacitance only): the
+two splitter cores in common centroid, both boosters, the comparator, the
+integrator with its 31 unit capacitors and their dummies in one common-centroid
+array, and the electrode monitor. Each has a configuration of kind analog of
+its own, whose row judges that block drawn and extracted (doc/splitter_layout.md,
+doc/booster_layout.md, doc/comparator_layout.md, doc/integrator_layout.md and
+doc/electrode_monitor_layout.md). The bias, DACs, latch, level shifters, supply
+monitor and clock watchdog are simulated from their transistor schematics.
+
+| Drawn block | Area | Wiring | Row | Drawn (tt / ss_cold / ff_hot) | Schematic |
+|---|---|---|---|---|---|
+| splitter_n | 64,624 um2 | 2,387 fF | tap_share within 1 % | see the table below | |
+| splitter_p | 28,175 um2 | 972 fF | tap_share within 1 % | see the table below | |
+| booster_n | 18,830 um2 | 962 fF | booster_loop, 45 deg or more | 79.5 / 96.0 / 61.8 deg | 79.7 / 95.8 / 62.0 deg |
+| booster_p | 19,754 um2 | 1,011 fF | booster_loop, 45 deg or more | 84.3 / 101.9 / 65.2 deg | 82.3 / 99.4 / 63.5 deg |
+| comparator | 5,713 um2 | 232 fF | comparator_trip, 200 ns or less | 40.5 / 40.0 / 42.0 ns | 34.9 / 34.8 / 36.1 ns |
+| integrator | 185,232 um2 | 2,078 fF | integrator_loop, 60 deg or more | 81.9 / 82.0 / 72.6 deg | 82.4 / 82.6 / 73.0 deg |
+| electrode_monitor | 17,489 um2 | 625 fF | window_high, window_low, 6 to 20 mV | 12.05 / 12.75 / 11.15 mV, 12.15 / 12.85 / 11.35 mV | 12.05 / 12.75 / 11.15 mV, 12.15 / 12.85 / 11.25 mV |
+
+The drawn figures come from `signoff run` on each block's configuration in the
+clean-clone CI, the schematic ones from `signoff sim CONFIG BENCH --corner CORNER
+--schematic`. Area and wiring capacitance are signoff's figures of the drawn
+block.
 
 ## Results
 

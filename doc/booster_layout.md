@@ -64,11 +64,9 @@ About 359 fF (booster_n) and 301 fF (booster_p) of the wiring capacitance lie on
 
 The loop benches (benches/loop_booster_n.sp and benches/loop_booster_p.sp) hold one polarity each, and the channel's stability command runs the same two decks. The bias, DAC, splitter and integrator stay schematic, the loop is broken at the booster's TAP input, and benches/loop_measure.inc prints the worse phase margin of full scale and code 1 as pm_deg. It also fails when the operating point has not settled, when UPPER does not follow the code, and when there is no unity-gain crossing. At tt the booster_n deck took about 30 CPU seconds on the extracted netlist and the booster_p deck about 55 CPU seconds, against 20 seconds for either schematic. The reason is given in the design note "Loop bench of the drawn boosters".
 
-## Not done
+## In the channel
 
-- The channel's configuration still simulates both boosters as schematics, so no channel figure has been taken with the drawn boosters.
-- No picture of the layouts is committed.
-- Mismatch was not simulated on the drawn boosters.
+The channel's configuration simulates both boosters as their extracted layouts in every bench, and its stability command runs the same two loop decks. Mismatch samples take their booster offsets from the extracted boosters too.
 
 ## Picture
 

@@ -287,6 +287,7 @@ check fail.
 |---|---|---|---|
 | array_bits_swapped | circuit | The integrator's two lowest code bits are swapped in its port list, so the capacitor array no longer follows the DAC at codes 1, 2, 5, 6 and so on | own test cap_array (the OUT swing leaves its expected value) |
 | splitter_top_row_dummy | layout | The main units' loop stops one row short, so the top row is drawn as shorted dummies and each main branch has 124 units | LVS of splitter_n |
+| integrator_unit_wrong_bit | layout | One bit-4 unit of the capacitor array is marked as bit 3, so its bottom plate lands on BP3 and bits 3 and 4 hold 9 and 15 units | LVS of the integrator |
 | timeout_from_gap | logic | The anodic timeout is counted from the start of GAP instead of from anodic_set, so anodic_stop comes 10 clocks early | logic_bench (the sequencer's bench around the model) |
 | fault_kept_by_por | logic | por_n no longer clears the FAULT register, so FAULT is unknown after a power-on reset | logic_reset (the reset test counts the unknown output) |
 | hold_polarity_swapped | logic | The hold stage answers ABOVE with a source pulse and BELOW with a sink pulse, so every pulse drives the electrode away from the window | logic_bench (the sequencer's bench around the model) |
@@ -337,19 +338,30 @@ insertion. The real-number model runs on that sample's block runs, monitor windo
 (10.75 mV and 11.25 mV). Without insertion the electrode settles at +52.1 mV. With INSERT_EN high
 it is held at +10.7 mV, just inside the upper edge, with a pulse every few cycles.
 
-### Splitter layouts
+### Layouts
 
 ![splitter_n](splitter_n.png)
 
 ![splitter_p](splitter_p.png)
 
-The drawn splitter cores, made by `make layout-png` from the GDS of `make layout`, as described
-in the layout note "Drawn splitter cores".
+![booster_n](booster_n.png)
+
+![booster_p](booster_p.png)
+
+![comparator](comparator.png)
+
+![integrator](integrator.png)
+
+![electrode_monitor](electrode_monitor.png)
+
+The seven drawn blocks, made by `make layout-png` from the GDS of `make layout`, as described
+in the layout notes "Drawn splitter cores", "Drawn boosters", "Drawn comparator", "Drawn
+integrator" and "Drawn electrode monitor".
 
 ## Making the plots
 
 `make datasheet` runs the generator's own tests and then makes every plot above except the
-splitter pictures. The plots of the model need `make model` and `make model-codes`. The residual
+layout pictures. The plots of the model need `make model` and `make model-codes`. The residual
 plot takes the code logs of the last own-test run and of `make codes`, and a channel run of its
 own at tt, and runs each one that is missing (16 to 24 CPU minutes a run). The hold plot takes
 the figures of one mismatch sample from doc/datasheet/mismatch_sample_7.txt, kept from the CI's
