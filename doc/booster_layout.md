@@ -66,7 +66,7 @@ The loop benches (benches/loop_booster_n.sp and benches/loop_booster_p.sp) hold 
 
 ## In the channel
 
-The channel's configuration simulates both boosters as their extracted layouts in every bench, and its stability command runs the same two loop decks. Mismatch samples take their booster offsets from the extracted boosters too.
+The channel's configuration simulates both boosters as their extracted layouts in every bench, and its stability command runs the same two loop decks. It gave a worst booster margin of 79.55, 95.99 and 61.86 deg at tt, ss_cold and ff_hot, in the clean-clone CI whose commit the README names. Mismatch samples take their booster offsets from the extracted boosters too.
 
 ## Picture
 

@@ -49,6 +49,10 @@ Of the 232 fF, IB carries 68 fF, most of it the gate poly of the 21 bias fingers
 
 Mismatch was not simulated on the drawn block.
 
+## In the channel
+
+The channel's configuration simulates the drawn comparator in every bench, with the other drawn blocks extracted as well. Its trip bench gave 40.26, 39.79 and 41.81 ns at tt, ss_cold and ff_hot (34.9, 34.8 and 36.1 ns before the blocks were drawn), and 74.9, 69.9 and 81.2 ns on the 9.1 mV/us ramp (63, 59 and 68 ns before), in the clean-clone CI whose commit the README names.
+
 ## Picture
 
 ![comparator](comparator.png)

@@ -73,7 +73,9 @@ Recovery is the figure that moved most (limit 8 us). The design note "Monitor re
 
 Of the 625 fF, ELEC carries 82 fF and VH and VL about 45 fF each. Most of that is the gate poly of the input pairs, because the kit's Magic rules count a gate's poly over the channel at the poly-to-field rate of 87 aF/um2, about 2 % of the gate oxide capacitance a second time. The bodies of the rppd segments extract as 16 floating nodes with about 1.6 fF each to VSS, so the resistors' own capacitance does not load VH, VL or VREF in the extracted netlist.
 
-Mismatch was not simulated on the drawn block. The window mismatch rows of the channel's configuration still run on the schematic.
+## In the channel
+
+The channel's configuration simulates the drawn monitor in every bench. Its monitor bench gave the same window edges as the table above, a recovery of 1.41 us at every corner, settling within 0.31 us (ss_cold), 6.73 uA on and 2.28 nA off (ff_hot) and at most 0.055 pC into ELEC at an enable edge, in the clean-clone CI whose commit the README names. Each mismatch sample of that configuration takes its window edges from the drawn monitor, and the README gives their spread.
 
 ## Picture
 

@@ -76,7 +76,7 @@ The row runs the channel's stability deck for the integrator, which prints the w
 
 ## In the channel
 
-The channel's configuration simulates the drawn integrator in every bench. The stability deck gave 81.86 deg at tt with it, equal to the row above.
+The channel's configuration simulates the drawn integrator in every bench, and its stability command gave 81.85, 81.99 and 72.64 deg at tt, ss_cold and ff_hot with every drawn block extracted, in the clean-clone CI whose commit the README names. The block decks of the mismatch command and of the channel bench find the array's units in the extracted netlist through benches/array_units.py (design note "Capacitor probes on the extracted integrator").
 
 ## Picture
 
