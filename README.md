@@ -84,10 +84,9 @@ block.
 ## Results
 
 The figures below come from `signoff run` in the clean-clone run of `.ci/run`
-(empty HOME) at commit 23656af, in ngspice with the kit's models. The earlier
-clean-clone runs at d547c8d to 8daf72e gave the same transistor figures. The two
-splitter cores are simulated as their extracted layouts (capacitance only),
-every other block from its transistor schematic. Open items are listed in
+(empty HOME) at commit 3a6745b, in ngspice with the kit's models. The seven
+drawn blocks are simulated as their extracted layouts (capacitance only), every
+other block from its transistor schematic. Open items are listed in
 signoff/pending, which `make test` prints. No row of the specification is
 open. The crossings of the ranges, the 300 mismatch samples, the code runs and
 the hold runs are in doc/notes/crossings.md, doc/notes/code1-timeout-rate.md,
@@ -95,24 +94,24 @@ doc/notes/code-runs.md and doc/notes/hold-runs.md.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Residual charge, full scale, trimmed | within 0.1 nC | -0.012 nC | tt | channel bench, trim 16/16 |
-| Residual charge, typical trim held | within 0.3 nC | -0.015 / -0.009 nC | ss_cold / ff_hot | channel bench |
-| Residual charge, untrimmed, mismatch, mean +- 3 sigma | within 0.6 nC | -0.138 to +0.104 nC | tt, 2.9 V, 30 samples | mismatch command |
+| Residual charge, full scale, trimmed | within 0.1 nC | -0.011 nC | tt | channel bench, trim 16/16 |
+| Residual charge, typical trim held | within 0.3 nC | -0.015 / -0.008 nC | ss_cold / ff_hot | channel bench |
+| Residual charge, untrimmed, mismatch, mean +- 3 sigma | within 0.6 nC | -0.140 to +0.128 nC | tt, 2.9 V, 30 samples | mismatch command |
 | Anodic phase ended by the comparator | 1 | 1 at every corner | tt, ss_cold, ff_hot | channel bench |
 | Anodic phase width | | 98.6 / 98.2 / 98.9 us | tt / ss_cold / ff_hot | channel bench |
 | Cathodic charge | | 9.26 / 9.12 / 9.38 nC | tt / ss_cold / ff_hot | channel bench |
 | Quiescent current | 120 uA or less | 96 uA (92 / 99 uA at ss_cold / ff_hot) | tt | channel bench |
 | Largest gate voltage | | 3.3 / 2.9 / 3.6 V, the rail | tt / ss_cold / ff_hot | channel bench |
-| Trip to DAC off, 10 mV step | 200 ns or less | 34.9 / 34.8 / 36.1 ns | tt / ss_cold / ff_hot | trip bench |
-| Trip to DAC off, 9.1 mV/us ramp | | 63 / 59 / 68 ns | tt / ss_cold / ff_hot | trip bench |
-| Output compliance, current | within 2 % | 1.7e-5 % | ss_cold | compliance bench |
-| Output compliance, tap fraction | | 5.4e-5 % | ss_cold | compliance bench |
-| Integrator phase margin | 60 deg or more | 82 / 83 / 73 deg | tt / ss_cold / ff_hot | stability command |
+| Trip to DAC off, 10 mV step | 200 ns or less | 40.3 / 39.8 / 41.8 ns | tt / ss_cold / ff_hot | trip bench |
+| Trip to DAC off, 9.1 mV/us ramp | | 75 / 70 / 81 ns | tt / ss_cold / ff_hot | trip bench |
+| Output compliance, current | within 2 % | 2.7e-5 % | ss_cold | compliance bench |
+| Output compliance, tap fraction | | 4.2e-5 % | ss_cold | compliance bench |
+| Integrator phase margin | 60 deg or more | 82 / 82 / 73 deg | tt / ss_cold / ff_hot | stability command |
 | Booster phase margin | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | stability command |
-| Booster offset sigma | 0.35 mV or less | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
+| Booster offset sigma | 0.35 mV or less | 0.179 mV (N), 0.254 mV (P) | tt, 2.9 V, 30 samples | mismatch command |
 | Splitter tap share error | within 1 % | -0.25 / -0.29 / -0.15 % (N), -0.10 / -0.10 / -0.04 % (P) | tt / ss_cold / ff_hot | split benches, extracted cores |
-| Model residual less the transistors' | within 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
-| Electrode offset at 5 Hz (stretch) | within 50 mV | -3.98 mV | tt | channel bench, model |
+| Model residual less the transistors' | within 0.05 nC | +0.0019 / -0.0013 / +0.0034 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
+| Electrode offset at 5 Hz (stretch) | within 50 mV | -4.82 mV | tt | channel bench, model |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
 | Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.9 ns, 0.273 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
 | Sequencer routing and DRC violations | 0 | 0 | | flow command |
@@ -121,14 +120,14 @@ The hold mode has rows of the project's own:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Monitor window edges from VREF | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV (upper), 12.15 / 12.85 / 11.25 mV (lower) | tt / ss_cold / ff_hot | monitor bench |
-| Monitor window edges, mean +- 3 sigma | 6 to 20 mV | 9.64 to 14.35 mV | tt, 2.9 V, 30 samples | mismatch command |
-| Monitor recovery, settling | 8 us or less | 1.30 us, 0.22 us (worst corner, ss_cold) | every corner | monitor bench |
-| Monitor current on, off | 10 uA, 50 nA | 6.7 uA, 1.7 nA (worst corner, ff_hot) | every corner | monitor bench |
-| Charge into ELEC at a monitor enable edge | within 1 pC | 0.077 pC | ff_hot | monitor bench |
+| Monitor window edges from VREF | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV (upper), 12.15 / 12.85 / 11.35 mV (lower) | tt / ss_cold / ff_hot | monitor bench |
+| Monitor window edges, mean +- 3 sigma | 6 to 20 mV | 9.20 to 14.42 mV | tt, 2.9 V, 30 samples | mismatch command |
+| Monitor recovery, settling | 8 us or less | 1.41 us (tt), 0.31 us (ss_cold), the worst corners | every corner | monitor bench |
+| Monitor current on, off | 10 uA, 50 nA | 6.7 uA, 2.3 nA (worst corner, ff_hot) | every corner | monitor bench |
+| Charge into ELEC at a monitor enable edge | within 1 pC | 0.055 pC | ff_hot | monitor bench |
 | Hold stage from 14 mV below VREF | inside 20 mV, 2 or more pulses, none wrong, HELD, no FAULT | -12.15 mV, 3 pulses, 0, 1, 0 | tt | hold deck |
-| Rest voltage at 5 Hz with insertion, every sample | within 25 mV | -12.93 to +11.34 mV (-49.9 to +52.1 mV without) | tt, 2.9 V, 30 samples | mismatch command, model |
-| Rest voltage at 5 Hz with insertion, trimmed | | -3.98 mV (inside the window) | tt | channel bench, model |
+| Rest voltage at 5 Hz with insertion, every sample | within 25 mV | -12.84 to +13.74 mV (-33.7 to +39.1 mV without) | tt, 2.9 V, 30 samples | mismatch command, model |
+| Rest voltage at 5 Hz with insertion, trimmed | | -4.82 mV (inside the window) | tt | channel bench, model |
 
 `make hold` ran the hold deck from both sides at ss_cold and ff_hot and from
 above at tt, and met every hold row (doc/notes/hold-runs.md).
@@ -144,23 +143,32 @@ gigaohms.
 
 ## CPU time
 
-The last clean-clone `.ci/run`, at commit 23656af, took 196.7 CPU minutes
-(`/usr/bin/time`, user and system, 38.2 minutes of wall time on an otherwise
-idle 8-core machine), with 119 own tests passed and none failed. That is within
-the allowance with 3.3 minutes to spare, so the margin is thin. The one
-before, at b90ef2f, took 205.1 CPU minutes (41.7 minutes of wall time), over the
-allowance of 200, with the hold deck stopping at 210 us and the integrator lag
-deck in the channel bench and in the model_blocks test. The lag deck then moved
-to `make model-codes` alone and the hold deck's stop to 190 us. The electrode
-hold added the hold deck (about 20 CPU minutes at tt), the monitor bench (10 s
-a corner), the monitor's block run in each mismatch sample and channel corner
-(3 to 7 s) and the model's train with insertion (1 to 3 s a sample). Before the
-hold mode, the clean-clone CI at 8daf72e took 156.7 CPU minutes and at 4e8a017
-165.6. One content has measured differently from run to run and from machine
-to machine: the same benches and tests took 191.4 (0bd31de) and 208.2 CPU
-minutes (89d4f9d) on one machine and 179.5 (df036b5) on another. For that
-reason the whole-channel test at code 1 and the two power-up tests run outside
-CI, by `make codes` and `make powerup`.
+The last clean-clone `.ci/run`, at commit 3a6745b, took 181.3 CPU minutes
+(`/usr/bin/time`, user and system, 37.8 minutes of wall time on an otherwise
+idle 8-core machine), with 125 own tests passed and none failed. It holds the
+five new configurations of the drawn blocks (about 7 CPU minutes with their
+DRC, LVS and extraction) and every channel bench on the extracted blocks. To
+make room, the trip bench stops 3 us after its step (123 s to 97 s at tt), the
+channel deck at 303 us and the hold deck at 184 us, and the stability command
+runs the boosters' own loop decks, which on the extracted boosters take 163 s
+at tt against 429 s for the deck of both polarities. The wall time is over the
+30 minutes aimed at, because the three whole-channel corners take about 28
+minutes each and the block configurations run one after another before the
+channel's. The first clean-clone run of this content, at 5a5b2fe, was stopped
+after 65 minutes, when the channel bench at ff_hot had crawled for 59 CPU minutes
+(doc/notes/channel-start-edge.md); every block configuration had ended in
+SIGNOFF PASS. Before the blocks were drawn, the clean-clone CI at 23656af took
+196.7 CPU minutes and at b90ef2f 205.1, over the allowance of 200, with the hold
+deck stopping at 210 us and the integrator lag deck in the channel bench and in
+the model_blocks test. The electrode hold added the hold deck (about 20 CPU
+minutes at tt), the monitor bench (10 s a corner), the monitor's block run in
+each mismatch sample and channel corner (3 to 7 s) and the model's train with
+insertion (1 to 3 s a sample). Before the hold mode, the clean-clone CI at
+8daf72e took 156.7 CPU minutes and at 4e8a017 165.6. One content has measured
+differently from run to run and from machine to machine: the same benches and
+tests took 191.4 (0bd31de) and 208.2 CPU minutes (89d4f9d) on one machine and
+179.5 (df036b5) on another. For that reason the whole-channel test at code 1
+and the two power-up tests run outside CI, by `make codes` and `make powerup`.
 Earlier runs took 172.9 CPU minutes at 0527b99, before the model, the flow and
 their faults, and 209.7 at 278d265 with reset_in_gap still in CI.
 The figures below marked "in the CI at df036b5" were taken by `/usr/bin/time`
@@ -169,6 +177,12 @@ in the same days:
 
 | Run | Corner | CPU time | Netlist |
 |---|---|---|---|
+| channel bench with its block runs, after the blocks were drawn | tt | 27.5 min (single run) | seven drawn blocks extracted |
+| hold deck, after the blocks were drawn | tt | 19.7 min (single run, stop at 184 us) | seven drawn blocks extracted |
+| stability command, after the blocks were drawn | tt | 2.7 min (single run) | seven drawn blocks extracted |
+| trip bench, after the blocks were drawn | tt | 1.9 min (single run, stop at 17 us) | seven drawn blocks extracted |
+| compliance bench, after the blocks were drawn | ss_cold | 2.8 min (single run) | seven drawn blocks extracted |
+| `signoff run` of booster_n, booster_p, comparator, integrator, electrode_monitor | every corner | about 1.2, 2.3, 1.9, 0.5 and 0.7 min | each block extracted |
 | channel bench, transistor cycle with its block runs | each corner | 26.9 to 27.7 min (in the CI at df036b5) | extracted splitters |
 | mismatch command | tt, 30 samples | 38.0 min, 1.3 min a sample (in the CI at df036b5) | extracted splitters |
 | stability command | each corner | 2.5 / 2.6 / 4.3 min at tt / ss_cold / ff_hot (in the CI at df036b5) | extracted splitters |
@@ -238,7 +252,7 @@ line of `make test` counts the own tests as `N passed, N failed`.
 | model/ | the real-number model of the channel and its cycle and train testbenches |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer |
 | benches/ | ngspice decks and command benches run by `signoff` |
-| layout/ | the KLayout script that draws the splitter cores, and its picture generator |
+| layout/ | one KLayout script a drawn block, the drawing primitives they share (drawing.py) and the picture generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | own tests: Icarus bench, ngspice decks, measurement checks |
 | doc/ | design review table, datasheet and notes on design failures |

@@ -106,29 +106,30 @@ sequencer's flow constrains.
 ## Electrical characteristics
 
 Every row of the specification is listed with its locked limit. The source says what was
-simulated. "Extracted" means the two splitter cores as extracted layouts (capacitance only) with
+simulated. "Extracted" means the seven drawn blocks (both splitter cores, both boosters, the
+comparator, the integrator and the electrode monitor) as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit 23656af, and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit 3a6745b, and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| residual_typical, residual charge at full scale after trim | -0.1 to 0.1 nC | -0.012 nC | tt | extracted | channel bench |
-| residual_corners, the same with the typical trim held | -0.3 to 0.3 nC | -0.012 / -0.015 / -0.009 nC | tt / ss_cold / ff_hot | extracted | channel bench |
-| residual_mismatch, untrimmed at full scale, mean +- 3 sigma | -0.6 to 0.6 nC | -0.138 to +0.104 nC | tt, 2.9 V, 30 samples | model from extracted block runs | mismatch command |
-| compliance, current within 2 % of its value at VDD/2, sinking to 0.62 V and sourcing to VDD - 0.68 V | 2 % or less | 1.7e-5 % | ss_cold | extracted | compliance bench |
-| trip_delay, comparator trip to DAC off at 10 mV overdrive | 200 ns or less | 34.9 / 34.8 / 36.1 ns | tt / ss_cold / ff_hot | extracted | trip bench |
+| residual_typical, residual charge at full scale after trim | -0.1 to 0.1 nC | -0.011 nC | tt | extracted | channel bench |
+| residual_corners, the same with the typical trim held | -0.3 to 0.3 nC | -0.011 / -0.015 / -0.008 nC | tt / ss_cold / ff_hot | extracted | channel bench |
+| residual_mismatch, untrimmed at full scale, mean +- 3 sigma | -0.6 to 0.6 nC | -0.140 to +0.128 nC | tt, 2.9 V, 30 samples | model from extracted block runs | mismatch command |
+| compliance, current within 2 % of its value at VDD/2, sinking to 0.62 V and sourcing to VDD - 0.68 V | 2 % or less | 2.7e-5 % | ss_cold | extracted | compliance bench |
+| trip_delay, comparator trip to DAC off at 10 mV overdrive | 200 ns or less | 40.3 / 39.8 / 41.8 ns | tt / ss_cold / ff_hot | extracted | trip bench |
 | quiescent, excluding delivered current | 120 uA or less | 96 uA (92 / 99 uA at ss_cold / ff_hot) | tt | extracted | channel bench |
 | function_typical, anodic phase ended by the comparator | 1 | 1 | tt | extracted | channel bench |
 | function_corners, the same at every corner | 1 | 1 at every corner | tt / ss_cold / ff_hot | extracted | channel bench |
-| integrator_stability, phase margin at codes 1 and 31 | 60 deg or more | 82 / 83 / 73 deg | tt / ss_cold / ff_hot | extracted | stability command |
+| integrator_stability, phase margin at codes 1 and 31 | 60 deg or more | 82 / 82 / 73 deg | tt / ss_cold / ff_hot | extracted | stability command |
 | booster_stability, both polarities at full scale and LSB | 45 deg or more | 80 / 96 / 62 deg | tt / ss_cold / ff_hot | extracted | stability command |
 | tap_share of splitter_n, one full-scale sinking phase against 1/132 | -1 to 1 % | -0.25 / -0.29 / -0.15 % | tt / ss_cold / ff_hot | extracted | split bench |
 | tap_share of splitter_p, one full-scale sourcing phase against 1/132 | -1 to 1 % | -0.10 / -0.10 / -0.04 % | tt / ss_cold / ff_hot | extracted | split bench |
-| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0036 / -0.0001 / +0.0058 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
-| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -3.98 mV | tt | model | channel bench |
+| model_agreement, model residual less the transistors' at full scale | -0.05 to 0.05 nC | +0.0019 / -0.0013 / +0.0034 nC | tt / ss_cold / ff_hot | model and extracted | channel bench |
+| offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -4.82 mV | tt | model | channel bench |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | sequencer RTL in the model | sequencer bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | sequencer RTL | sequencer bench |
 | logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 697.9 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
@@ -146,8 +147,8 @@ Further figures, each with its run:
 |---|---|---|---|---|
 | Anodic phase width at full scale | 98.6 / 98.2 / 98.9 us | tt / ss_cold / ff_hot | extracted | channel bench |
 | Cathodic charge at full scale | 9.26 / 9.12 / 9.38 nC | tt / ss_cold / ff_hot | extracted | channel bench |
-| Trip to DAC off on the 9.1 mV/us ramp | 63 / 59 / 68 ns | tt / ss_cold / ff_hot | extracted | trip bench |
-| Booster offset sigma | 0.210 mV (N), 0.296 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
+| Trip to DAC off on the 9.1 mV/us ramp | 75 / 70 / 81 ns | tt / ss_cold / ff_hot | extracted | trip bench |
+| Booster offset sigma | 0.179 mV (N), 0.254 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
 | Code-1 anodic width, mean +- sigma | 99.2 +- 6.4 us | tt, 2.9 V, 300 samples | model from extracted block runs | `make mismatch-code1` at 5b86a59 |
 | Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | `make datasheet` at 0a74bcc |
 | Residual at codes 1, 2, 4, 8 and 16 | +0.0069, +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at b0c6fd4 (same figures at c406f86) |
@@ -222,29 +223,30 @@ insert_p enters the watchdog's anodic-enable gate, NOT(STOP + ANOFF (INSB + RDYB
 path gains no stage.
 
 The rows below are the project's own, beyond the specification. The monitor figures come from
-its bench (schematic, the monitor alone with its bias, level shifters and a 8 kOhm source) in the
-clean-clone CI at commit 23656af, the hold stage from the whole channel on transistors with
-the extracted splitter cores, and the rest voltages from the real-number model.
+its bench (the drawn monitor extracted, with its bias, level shifters and a 8 kOhm source) in the
+clean-clone CI at commit 3a6745b, the hold stage from the whole channel on transistors with
+the seven drawn blocks extracted, and the rest voltages from the real-number model. The five
+hold runs of `make hold` and the hold plot predate the drawn blocks and name their runs.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| window_high, upper edge from VREF (trip and release) | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
-| window_low, lower edge from VREF (trip and release) | 6 to 20 mV | 12.15 / 12.85 / 11.25 mV | tt / ss_cold / ff_hot | schematic | monitor bench |
-| window_high_mismatch, window_low_mismatch, mean +- 3 sigma | 6 to 20 mV | 9.64 to 13.93 mV (upper), 9.65 to 14.35 mV (lower) | tt, 2.9 V, 30 samples | schematic | mismatch command |
-| monitor_recovery, from 50 mV beyond the opposite edge to 0.3 mV beyond its own | 8 us or less | 1.17 / 1.30 / 1.28 us (worse direction) | tt / ss_cold / ff_hot | schematic | monitor bench |
-| monitor_settling, after mon_en | 8 us or less | 0.19 / 0.22 / 0.16 us | tt / ss_cold / ff_hot | schematic | monitor bench |
-| monitor_current_on | 10 uA or less | 6.58 / 6.37 / 6.73 uA | tt / ss_cold / ff_hot | schematic | monitor bench |
-| monitor_current_off, ELEC anywhere in its range | within 50 nA | 1.41 / 1.38 / 1.65 nA | tt / ss_cold / ff_hot | schematic | monitor bench |
-| monitor_enable_charge, into ELEC at each enable edge | within 1 pC | +0.067 / +0.058 / +0.077 pC (largest) | tt / ss_cold / ff_hot | schematic | monitor bench |
+| window_high, upper edge from VREF (trip and release) | 6 to 20 mV | 12.05 / 12.75 / 11.15 mV | tt / ss_cold / ff_hot | extracted | monitor bench |
+| window_low, lower edge from VREF (trip and release) | 6 to 20 mV | 12.15 / 12.85 / 11.35 mV | tt / ss_cold / ff_hot | extracted | monitor bench |
+| window_high_mismatch, window_low_mismatch, mean +- 3 sigma | 6 to 20 mV | 9.67 to 14.22 mV (upper), 9.20 to 14.42 mV (lower) | tt, 2.9 V, 30 samples | extracted | mismatch command |
+| monitor_recovery, from 50 mV beyond the opposite edge to 0.3 mV beyond its own | 8 us or less | 1.41 / 1.41 / 1.41 us (worse direction) | tt / ss_cold / ff_hot | extracted | monitor bench |
+| monitor_settling, after mon_en | 8 us or less | 0.27 / 0.31 / 0.23 us | tt / ss_cold / ff_hot | extracted | monitor bench |
+| monitor_current_on | 10 uA or less | 6.58 / 6.37 / 6.73 uA | tt / ss_cold / ff_hot | extracted | monitor bench |
+| monitor_current_off, ELEC anywhere in its range | within 50 nA | 1.99 / 1.85 / 2.28 nA | tt / ss_cold / ff_hot | extracted | monitor bench |
+| monitor_enable_charge, into ELEC at each enable edge | within 1 pC | +0.049 / +0.043 / +0.055 pC (largest) | tt / ss_cold / ff_hot | extracted | monitor bench |
 | hold_final, hold_pulses, hold_held, hold_fault, C_H started 14 mV below VREF | within 20 mV, 2 or more, 1, 0 | -12.15 mV after 3 source pulses, none of the wrong polarity, HELD 1, FAULT 0 | tt | extracted | hold deck |
-| hold_mismatch, rest voltage with insertion over a 5 Hz train, every sample | within 25 mV | -12.93 to +11.34 mV | tt, 2.9 V, 30 samples | model from schematic and extracted block runs | mismatch command |
+| hold_mismatch, rest voltage with insertion over a 5 Hz train, every sample | within 25 mV | -12.84 to +13.74 mV | tt, 2.9 V, 30 samples | model from extracted block runs | mismatch command |
 
 Printed beside them, with no limit:
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
-| Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | -49.9 to +52.1 mV | tt, 2.9 V, 30 samples | model | mismatch command |
-| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | -3.98 mV, inside the window, so no pulses | tt | model | channel bench |
+| Rest voltage over a 5 Hz train without insertion, every sample (offset_mismatch_mv) | -33.7 to +39.1 mV | tt, 2.9 V, 30 samples | model | mismatch command |
+| Rest voltage over a 5 Hz train with insertion, trimmed (hold_5hz_mv) | -4.82 mV, inside the window, so no pulses | tt | model | channel bench |
 | Hold stage from both sides at the other corners | Every hold row met in all five runs, 2 to 5 pulses, final -12.78 to +12.76 mV (doc/notes/hold-runs.md) | ss_cold, ff_hot | extracted | `make hold` |
 
 Each pulse moves about 0.6 mV on the 200 nF electrode, so the stage ends within one pulse step
@@ -333,7 +335,8 @@ the real-number model, with the block runs of the channel bench at tt as its par
 ![Electrode rest voltage over a 5 Hz train](datasheet_hold.png)
 
 The electrode's rest voltage after each cycle of a 5 Hz full-scale train, untrimmed, for mismatch
-sample 7 of the mismatch command (tt, 2.9 V), the sample with the largest rest voltage without
+sample 7 of the mismatch command (tt, 2.9 V, clean-clone CI at bc258fb, before the blocks
+were drawn), the sample with the largest rest voltage without
 insertion. The real-number model runs on that sample's block runs, monitor window included
 (10.75 mV and 11.25 mV). Without insertion the electrode settles at +52.1 mV. With INSERT_EN high
 it is held at +10.7 mV, just inside the upper edge, with a pulse every few cycles.
