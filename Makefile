@@ -48,12 +48,16 @@ signoff: rtl
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Every sign-off configuration, then the own tests; the last line counts the own tests
+# Every sign-off configuration at once, each into its own log, then the own tests;
+# the last line counts the own tests. The block configurations are short, so they
+# run beside the channel's instead of ahead of it.
 test: rtl
-	@mkdir -p build; status=0; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config > build/logs/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; done; \
 	bash tests/run.sh > build/own-tests.log 2>&1 || status=1; \
 	cat build/own-tests.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
