@@ -84,7 +84,8 @@ block.
 ## Results
 
 The figures below come from `signoff run` in the clean-clone run of `.ci/run`
-(empty HOME) at commit 3a6745b, in ngspice with the kit's models. The seven
+(empty HOME) at commit 00465b4 (the same figures at 3a6745b and 02e7419), in
+ngspice with the kit's models. The seven
 drawn blocks are simulated as their extracted layouts (capacitance only), every
 other block from its transistor schematic. Open items are listed in
 signoff/pending, which `make test` prints. No row of the specification is
@@ -143,18 +144,22 @@ gigaohms.
 
 ## CPU time
 
-The last clean-clone `.ci/run`, at commit 3a6745b, took 181.3 CPU minutes
-(`/usr/bin/time`, user and system, 37.8 minutes of wall time on an otherwise
-idle 8-core machine), with 125 own tests passed and none failed. It holds the
-five new configurations of the drawn blocks (about 7 CPU minutes with their
+The last clean-clone `.ci/run`, at commit 00465b4, took 188.9 CPU minutes
+(`/usr/bin/time`, user and system, 37.3 minutes of wall time on an otherwise
+idle 8-core machine), with 125 own tests passed and none failed. The two runs
+before it, on the same benches, took 180.2 CPU minutes and 34.8 minutes of wall
+time at 02e7419 and 181.3 CPU minutes and 37.8 minutes at 3a6745b. These runs hold
+the five new configurations of the drawn blocks (about 7 CPU minutes with their
 DRC, LVS and extraction) and every channel bench on the extracted blocks. To
 make room, the trip bench stops 3 us after its step (123 s to 97 s at tt), the
 channel deck at 303 us and the hold deck at 184 us, and the stability command
 runs the boosters' own loop decks, which on the extracted boosters take 163 s
-at tt against 429 s for the deck of both polarities. The wall time is over the
-30 minutes aimed at, because the three whole-channel corners take about 28
-minutes each and the block configurations run one after another before the
-channel's. The first clean-clone run of this content, at 5a5b2fe, was stopped
+at tt against 429 s for the deck of both polarities. `make test` runs every
+configuration at once, but the wall time stays over the 30 minutes aimed at:
+the three whole-channel corners take about 28 minutes each, and signoff starts
+the hold deck (about 20 minutes) only once the mismatch samples have had their
+cores, whatever the order of the benches in the configuration.
+The first clean-clone run of this content, at 5a5b2fe, was stopped
 after 65 minutes, when the channel bench at ff_hot had crawled for 59 CPU minutes
 (doc/notes/channel-start-edge.md); every block configuration had ended in
 SIGNOFF PASS. Before the blocks were drawn, the clean-clone CI at 23656af took

@@ -110,7 +110,7 @@ simulated. "Extracted" means the seven drawn blocks (both splitter cores, both b
 comparator, the integrator and the electrode monitor) as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit 3a6745b, and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit 00465b4 (the same figures at 3a6745b), and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
