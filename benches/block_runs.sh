@@ -7,10 +7,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 parts=("$@")
 [ ${#parts[@]} -gt 0 ] || parts=(paths comparator monitor lag)
 
+# ARRAY UNITS OF THE NETLIST IN USE
+python3 "$root/benches/array_units.py" "$SIGNOFF_NETLIST" > array_units.inc || exit 1
+
 # A log that shows an error or a stalled step fails the run, and so does a transient
 # operating point anywhere but in the comparator's offset sweep, which checks its own
 # points. stdbuf keeps ngspice's notes in order with its figures.
-python3 "$root/benches/array_units.py" "$SIGNOFF_NETLIST" > array_units.inc || exit 1
 status=0
 for part in "${parts[@]}"; do
   if [ ! -f "$root/benches/mismatch_$part.sp" ]; then

@@ -280,25 +280,6 @@ def passive_row(drawing, spec):
 
 
 # GUARD RINGS
-def ring(drawing, kind, x1, y1, x2, y2):
-    """Tie pieces around the box, 0.6 um apart and bridged on Metal1."""
-    thick = tie_width(kind)
-    gap = 0.6
-    low = drawing.tie(kind, x1 - thick, y1 - thick, x2 + thick, y1)
-    high = drawing.tie(kind, x1 - thick, y2, x2 + thick, y2 + thick)
-    sides = [drawing.tie(kind, x1 - thick, y1 + gap, x1, y2 - gap),
-             drawing.tie(kind, x2, y1 + gap, x2 + thick, y2 - gap)]
-    for sx1, sy1, sx2, sy2 in sides:
-        drawing.box("metal1", sx1, low[1], sx2, sy1 + 0.5)
-        drawing.box("metal1", sx1, sy2 - 0.5, sx2, high[3])
-    if kind == "n":
-        # one merged buried layer under the well ring
-        for x in (x1 - thick, x2):
-            drawing.box("nbulay", x - 0.24, y1 - thick - 0.24, x + thick + 0.24, y2 + thick + 0.24)
-        drawing.box("nwell", x1 - thick - 1.0, y1 - thick - 1.0, x2 + thick + 1.0, y2 + thick + 1.0)
-    return low, high
-
-
 def tie_width(kind):
     return 0.78 if kind == "p" else 1.0
 
@@ -385,11 +366,13 @@ def buses(drawing, rows, offsets, boxes, kinds, rails, tracks):
                 for net, x, y, s, level in rows[name].terminals if side in (None, s)]
 
     corner = boxes["upper"][0] - 0.4
-    low, _ = ring(drawing, kinds["upper"], *boxes["upper"])
+    rings = {name: drawing.ring(kinds[name], *boxes[name], nwell=1.0)
+             for name in ("upper", "middle", "lower")}
+    low = rings["upper"]["bottom"]
     upper_rail = (rails["upper"], corner, (low[1] + low[3]) / 2, "below", 0)
-    low, _ = ring(drawing, kinds["middle"], *boxes["middle"])
+    low = rings["middle"]["bottom"]
     middle_rail = (rails["middle"], corner, (low[1] + low[3]) / 2, "below", 0)
-    _, high = ring(drawing, kinds["lower"], *boxes["lower"])
+    high = rings["lower"]["top"]
     lower_rail = (rails["lower"], corner, (high[1] + high[3]) / 2, "above", 0)
 
     used = {}

@@ -243,20 +243,8 @@ def draw_ties(drawing, groups, pmos_base, nmos_base, pins):
             drawing.box("thickgateox", left + DEVICE_GAP - 0.27, nmos_base - tallest_n - 0.52,
                         right - DEVICE_GAP + 0.27, nmos_base + 0.52)
         pins.append(("VSS", left + 0.4, bottom + 0.39))
-    draw_ring(drawing, groups[0][2] - 1.0, bottom, groups[-1][3] + 1.0, top + 0.78)
+    drawing.ring("p", groups[0][2] - 1.0, bottom + 0.78, groups[-1][3] + 1.0, top)
     return bottom
-
-
-def draw_ring(drawing, x1, y1, x2, y2):
-    # Pieces keep a gap, since abutted taps put their contacts too close, and
-    # Metal1 bridges continue each side's own Metal1.
-    thick, gap = 0.78, 0.6
-    low = drawing.tie("p", x1 - thick, y1, x2 + thick, y1 + thick)
-    high = drawing.tie("p", x1 - thick, y2 - thick, x2 + thick, y2)
-    for side_x in (x1 - thick, x2):
-        metal = drawing.tie("p", side_x, y1 + thick + gap, side_x + thick, y2 - thick - gap)
-        drawing.box("metal1", metal[0], low[1], metal[2], metal[1] + 0.5)
-        drawing.box("metal1", metal[0], metal[3] - 0.5, metal[2], high[3])
 
 
 # COMPENSATION CAPACITORS
