@@ -24,12 +24,17 @@ vvp -n channel.vvp +figures="$root/tests/cases/figures_tt_never_trip.txt" +scena
   > timeout.log 2>&1 || fail "timeout scenarios stopped, see $SIGNOFF_DIR/timeout.log"
 vvp -n channel.vvp +figures="$root/tests/cases/figures_tt.txt" +scenarios=hold \
   > hold.log 2>&1 || fail "hold scenarios stopped, see $SIGNOFF_DIR/hold.log"
-grep -h -E '^(PASS|FAIL) ' reset.log cycle.log timeout.log hold.log
+vvp -n channel.vvp +figures="$root/tests/cases/figures_tt.txt" +scenarios=reset_start \
+  > reset_start.log 2>&1 || fail "reset_start scenarios stopped, see $SIGNOFF_DIR/reset_start.log"
+grep -h -E '^(PASS|FAIL) ' reset.log cycle.log timeout.log hold.log reset_start.log
 
 # SUMMARY
 unknown=$(bash "$root/benches/summary.sh" unknown_outputs reset.log) || fail "reset test has no summary"
 cycle=$(bash "$root/benches/summary.sh" failures cycle.log) || fail "cycle scenarios have no summary"
 timeout=$(bash "$root/benches/summary.sh" failures timeout.log) || fail "timeout scenarios have no summary"
 hold=$(bash "$root/benches/summary.sh" failures hold.log) || fail "hold scenarios have no summary"
+reset_start=$(bash "$root/benches/summary.sh" failures reset_start.log) \
+  || fail "reset_start scenarios have no summary"
 echo "failures = $((cycle + timeout + hold))"
+echo "reset_start_failures = $reset_start"
 echo "unknown_outputs = $unknown"

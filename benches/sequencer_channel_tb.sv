@@ -802,12 +802,141 @@ module sequencer_channel_tb;
     set_insert(1'b0);
   endtask
 
+  // START AFTER A LONG RESET
+  // A reset held in IDLE holds the heartbeat, so the watchdog's timer runs out under any reset
+  // longer than its 8.09 us. RST_N and START change 100 ns after a rising edge, as the pin timing
+  // allows, and START is taken from the second rising edge after RST_N rises.
+  localparam realtime PIN_DELAY = 100.0;
+  realtime watchdog_trip_at;
+  logic    stop_at_release;
+
+  always @(posedge u_channel.watchdog_stop) watchdog_trip_at = $realtime;
+  always @(negedge u_channel.u_sequencer.int_reset) stop_at_release = u_channel.watchdog_stop;
+
+  task automatic pin_change_after_edge();
+    @(posedge clk);
+    #(PIN_DELAY);
+  endtask
+
+  // Holds RST_N for reset_ns from a pin change, releases it, and raises START for two clocks
+  // with code 31 the given number of rising edges later
+  task automatic reset_then_start(input realtime reset_ns, input int clocks, output realtime reset_fall,
+                                  output realtime reset_rise);
+    pin_change_after_edge();
+    rst_n = 1'b0;
+    reset_fall = $realtime;
+    #(reset_ns - PIN_DELAY);
+    pin_change_after_edge();
+    rst_n = 1'b1;
+    reset_rise = $realtime;
+    repeat (clocks) @(posedge clk);
+    #(PIN_DELAY);
+    code = 5'd31;
+    start = 1'b1;
+    repeat (2) @(posedge clk);
+    #(PIN_DELAY);
+    start = 1'b0;
+    code = 5'd0;
+  endtask
+
+  task automatic reset_start_cycle(input realtime reset_ns, input int clocks);
+    string   name = $sformatf("START %0d clocks after a reset of %0.0f us", clocks, reset_ns / 1000.0);
+    realtime reset_fall, reset_rise;
+    clear_records();
+    watchdog_trip_at = -1.0;
+    stop_at_release = 1'bx;
+    reset_then_start(reset_ns, clocks, reset_fall, reset_rise);
+    wait_idle();
+    check({name, ": the watchdog's timer ran out under the reset"},
+          watchdog_trip_at > reset_fall && watchdog_trip_at < reset_rise);
+    check({name, ": one cycle at code 31, cathodic pulse of 100 us"},
+          releases == 1 && sink_pulses == 1 && near(sink_ns, 100.0 * CLOCK, 1.0)
+          && near(sink_peak, 31 * LSB_A, 0.03 * 31 * LSB_A) && code_at_release === 5'd31);
+    check({name, ": integrator reset opened after the watchdog saw the heartbeat"},
+          stop_at_release === 1'b0);
+    check({name, ": cathodic current from the eighth rising edge after RST_N"},
+          near(sink_on_at - reset_rise, 8.0 * CLOCK - PIN_DELAY, 100.0));
+    check({name, ": anodic phase ended by the comparator, FAULT low"},
+          source_pulses == 1 && comparator_ends == 1 && stop_pulses == 0 && fault === 1'b0
+          && stop_flag_at < 0.0 && idle_channel());
+    read_charge();
+    check({name, ": residual within 100 pC"}, near(q_now, 0.0, BALANCE_C));
+  endtask
+
+  task automatic reset_start_scenarios();
+    realtime reset_fall, reset_rise;
+
+    // POWER-ON RESET OF 52 US
+    // por_n rises with the rails and RST_N is released 52 us later
+    clear_records();
+    watchdog_trip_at = -1.0;
+    stop_at_release = 1'bx;
+    #(3 * CLOCK);
+    por_n = 1'b1;
+    #(52.0 * CLOCK);
+    pin_change_after_edge();
+    rst_n = 1'b1;
+    reset_rise = $realtime;
+    repeat (3) @(posedge clk);
+    #(PIN_DELAY);
+    code = 5'd31;
+    start = 1'b1;
+    repeat (2) @(posedge clk);
+    #(PIN_DELAY);
+    start = 1'b0;
+    code = 5'd0;
+    wait_idle();
+    check("START 3 clocks after the power-on reset: the watchdog's timer ran out under the reset",
+          watchdog_trip_at > 0.0 && watchdog_trip_at < reset_rise);
+    check("START 3 clocks after the power-on reset: one cycle at code 31",
+          releases == 1 && sink_pulses == 1 && near(sink_ns, 100.0 * CLOCK, 1.0)
+          && code_at_release === 5'd31);
+    check("START 3 clocks after the power-on reset: integrator reset opened after the watchdog saw the heartbeat",
+          stop_at_release === 1'b0);
+    check("START 3 clocks after the power-on reset: anodic phase ended by the comparator, FAULT low",
+          source_pulses == 1 && comparator_ends == 1 && stop_pulses == 0 && fault === 1'b0
+          && stop_flag_at < 0.0 && idle_channel());
+    read_charge();
+    check("START 3 clocks after the power-on reset: residual within 100 pC", near(q_now, 0.0, BALANCE_C));
+
+    // RESETS IN IDLE
+    reset_start_cycle(20.0 * CLOCK, 2);
+    reset_start_cycle(20.0 * CLOCK, 3);
+    reset_start_cycle(20.0 * CLOCK, 4);
+    reset_start_cycle(52.0 * CLOCK, 2);
+
+    // START INSIDE THE SYNCHRONISER
+    // RST_N reaches the state machine two rising edges after it rises, and a START seen before
+    // then is seen under reset
+    clear_records();
+    reset_then_start(20.0 * CLOCK, 1, reset_fall, reset_rise);
+    #(20 * CLOCK);
+    check("START 1 clock after a reset of 20 us: ignored under the synchronised reset, no current, FAULT low",
+          busy_rise < 0.0 && releases == 0 && sink_pulses == 0 && source_pulses == 0 && fault === 1'b0
+          && idle_channel());
+
+    // A CLOCK STOP STILL RAISES FAULT
+    clear_records();
+    reset_then_start(20.0 * CLOCK, 2, reset_fall, reset_rise);
+    wait_state(CATHODIC);
+    repeat (30) @(negedge clk);
+    stop_clock(20.0 * CLOCK);
+    wait_idle();
+    check("clock stop in CATHODIC after START 2 clocks after a reset: FAULT, anodic phase on the comparator",
+          fault === 1'b1 && stop_flag_at > 0.0 && comparator_ends == 1 && stop_pulses == 0
+          && idle_channel());
+    read_charge();
+    check("clock stop in CATHODIC after START 2 clocks after a reset: residual within 100 pC",
+          near(q_now, 0.0, BALANCE_C));
+  endtask
+
   initial begin
     string scenarios;
     if (!$value$plusargs("scenarios=%s", scenarios)) scenarios = "cycle";
     if (scenarios == "cycle") cycle_scenarios();
     else if (scenarios == "timeout") timeout_scenarios();
     else if (scenarios == "hold") hold_scenarios();
+    else if (scenarios == "reset_start") reset_start_scenarios();
     else check({"known scenarios ", scenarios}, 1'b0);
     finish();
   end
