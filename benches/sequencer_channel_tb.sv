@@ -507,6 +507,17 @@ module sequencer_channel_tb;
     stop_clock(20.0 * CLOCK);
     normal_cycle(5'd12);
 
+    // CLOCK STOPPED IN IDLE AT EVERY PHASE OF THE HEARTBEAT
+    // START is taken on the second edge after the clock returns, up to three clocks before the
+    // heartbeat's own next edge would clear the watchdog's stop.
+    for (int phase = 0; phase < 8; phase++) begin
+      @(posedge clk);
+      while (u_channel.u_sequencer.beat !== phase[2:0]) @(posedge clk);
+      @(negedge clk);
+      stop_clock(20.0 * CLOCK);
+      normal_cycle(5'd9);
+    end
+
     check("code_q never changed within one clock of a release", late_code_releases == 0);
   endtask
 
@@ -818,14 +829,9 @@ module sequencer_channel_tb;
     #(PIN_DELAY);
   endtask
 
-  // Holds RST_N for reset_ns from a pin change, releases it, and raises START for two clocks
-  // with code 31 the given number of rising edges later
-  task automatic reset_then_start(input realtime reset_ns, input int clocks, output realtime reset_fall,
-                                  output realtime reset_rise);
-    pin_change_after_edge();
-    rst_n = 1'b0;
-    reset_fall = $realtime;
-    #(reset_ns - PIN_DELAY);
+  // Releases RST_N and raises START for two clocks with code 31 the given number of rising
+  // edges later
+  task automatic release_then_start(input int clocks, output realtime reset_rise);
     pin_change_after_edge();
     rst_n = 1'b1;
     reset_rise = $realtime;
@@ -839,14 +845,17 @@ module sequencer_channel_tb;
     code = 5'd0;
   endtask
 
-  task automatic reset_start_cycle(input realtime reset_ns, input int clocks);
-    string   name = $sformatf("START %0d clocks after a reset of %0.0f us", clocks, reset_ns / 1000.0);
-    realtime reset_fall, reset_rise;
-    clear_records();
-    watchdog_trip_at = -1.0;
-    stop_at_release = 1'bx;
-    reset_then_start(reset_ns, clocks, reset_fall, reset_rise);
-    wait_idle();
+  task automatic reset_then_start(input realtime reset_ns, input int clocks, output realtime reset_fall,
+                                  output realtime reset_rise);
+    pin_change_after_edge();
+    rst_n = 1'b0;
+    reset_fall = $realtime;
+    #(reset_ns - PIN_DELAY);
+    release_then_start(clocks, reset_rise);
+  endtask
+
+  task automatic check_reset_start(input string name, input realtime reset_fall, input realtime reset_rise,
+                                   input int clocks);
     check({name, ": the watchdog's timer ran out under the reset"},
           watchdog_trip_at > reset_fall && watchdog_trip_at < reset_rise);
     check({name, ": one cycle at code 31, cathodic pulse of 100 us"},
@@ -854,8 +863,9 @@ module sequencer_channel_tb;
           && near(sink_peak, 31 * LSB_A, 0.03 * 31 * LSB_A) && code_at_release === 5'd31);
     check({name, ": integrator reset opened after the watchdog saw the heartbeat"},
           stop_at_release === 1'b0);
-    check({name, ": cathodic current from the eighth rising edge after RST_N"},
-          near(sink_on_at - reset_rise, 8.0 * CLOCK - PIN_DELAY, 100.0));
+    check({name, ": START taken on the next edge, LOAD of one clock, cathodic current 3 edges after START"},
+          near(busy_rise - reset_rise, (clocks + 1) * CLOCK - PIN_DELAY, 100.0)
+          && near(sink_on_at - busy_rise, 2.0 * CLOCK, 100.0));
     check({name, ": anodic phase ended by the comparator, FAULT low"},
           source_pulses == 1 && comparator_ends == 1 && stop_pulses == 0 && fault === 1'b0
           && stop_flag_at < 0.0 && idle_channel());
@@ -863,41 +873,33 @@ module sequencer_channel_tb;
     check({name, ": residual within 100 pC"}, near(q_now, 0.0, BALANCE_C));
   endtask
 
+  task automatic clear_reset_records();
+    clear_records();
+    watchdog_trip_at = -1.0;
+    stop_at_release = 1'bx;
+  endtask
+
+  task automatic reset_start_cycle(input realtime reset_ns, input int clocks);
+    realtime reset_fall, reset_rise;
+    clear_reset_records();
+    reset_then_start(reset_ns, clocks, reset_fall, reset_rise);
+    wait_idle();
+    check_reset_start($sformatf("START %0d clocks after a reset of %0.0f us", clocks, reset_ns / 1000.0),
+                      reset_fall, reset_rise, clocks);
+  endtask
+
   task automatic reset_start_scenarios();
     realtime reset_fall, reset_rise;
 
     // POWER-ON RESET OF 52 US
     // por_n rises with the rails and RST_N is released 52 us later
-    clear_records();
-    watchdog_trip_at = -1.0;
-    stop_at_release = 1'bx;
+    clear_reset_records();
     #(3 * CLOCK);
     por_n = 1'b1;
-    #(52.0 * CLOCK);
-    pin_change_after_edge();
-    rst_n = 1'b1;
-    reset_rise = $realtime;
-    repeat (3) @(posedge clk);
-    #(PIN_DELAY);
-    code = 5'd31;
-    start = 1'b1;
-    repeat (2) @(posedge clk);
-    #(PIN_DELAY);
-    start = 1'b0;
-    code = 5'd0;
+    #(52.0 * CLOCK - PIN_DELAY);
+    release_then_start(3, reset_rise);
     wait_idle();
-    check("START 3 clocks after the power-on reset: the watchdog's timer ran out under the reset",
-          watchdog_trip_at > 0.0 && watchdog_trip_at < reset_rise);
-    check("START 3 clocks after the power-on reset: one cycle at code 31",
-          releases == 1 && sink_pulses == 1 && near(sink_ns, 100.0 * CLOCK, 1.0)
-          && code_at_release === 5'd31);
-    check("START 3 clocks after the power-on reset: integrator reset opened after the watchdog saw the heartbeat",
-          stop_at_release === 1'b0);
-    check("START 3 clocks after the power-on reset: anodic phase ended by the comparator, FAULT low",
-          source_pulses == 1 && comparator_ends == 1 && stop_pulses == 0 && fault === 1'b0
-          && stop_flag_at < 0.0 && idle_channel());
-    read_charge();
-    check("START 3 clocks after the power-on reset: residual within 100 pC", near(q_now, 0.0, BALANCE_C));
+    check_reset_start("START 3 clocks after a power-on reset of 52 us", 0.0, reset_rise, 3);
 
     // RESETS IN IDLE
     reset_start_cycle(20.0 * CLOCK, 2);

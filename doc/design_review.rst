@@ -391,3 +391,10 @@ electrode monitor, each with its design note. No limit was eased for any of them
        tool row.
      - the drawn and schematic figures side by side in each block's layout
        note
+   * - F1
+     - START soon after a reset longer than the watchdog's timer opened the
+       integrator reset before the held heartbeat rose, so FAULT rose on good
+       cycles.
+     - minor
+     - The heartbeat toggles on the edge that takes START.
+     - row logic_start_after_reset; fault heartbeat_not_toggled_at_start

@@ -80,7 +80,7 @@ module sequencer (
       || value == RECOVER;
   endfunction
 
-  logic reset_request, latch_seen, stop_seen, start_accepted;
+  logic reset_request, latch_seen, stop_seen, start_accepted, cycle_start;
   logic insert_seen, above_seen, below_seen, hold_requested, holding_next, reversal;
 
   assign reset_request  = ~reset_sync[1];
@@ -90,6 +90,7 @@ module sequencer (
   assign above_seen     = above_sync[1];
   assign below_seen     = below_sync[1];
   assign start_accepted = start & ~start_last & (code != 5'd0) & ~reset_request;
+  assign cycle_start    = state == IDLE && start_accepted;
   assign hold_requested = start & ~start_last & (code == 5'd0) & insert_seen & ~reset_request;
   assign holding_next   = in_hold(state_next);
   assign reversal       = pulses != 8'd0 && above_seen != last_sink;
@@ -292,8 +293,11 @@ module sequencer (
       below_sync  <= {below_sync[0], below};
       start_last  <= start;
       // The heartbeat is also cleared while a reset is held in IDLE, so it starts from a known count
-      // even where por_n has not reached the flops.
-      beat        <= (state == IDLE && reset_request) ? 3'd0 : beat + 3'd1;
+      // even where por_n has not reached the flops. It toggles on the edge that takes START, so the
+      // watchdog has seen an edge one clock before the integrator reset opens, however long a reset
+      // held it or the clock stopped in IDLE; its count restarts there.
+      beat        <= (state == IDLE && reset_request) ? 3'd0
+                     : cycle_start ? {~beat[2], 2'b00} : beat + 3'd1;
       state       <= state_next;
       count       <= count_next;
       code_q      <= code_next;

@@ -114,6 +114,7 @@ doc/notes/code-runs.md and doc/notes/hold-runs.md.
 | Model residual less the transistors' | within 0.05 nC | +0.0019 / -0.0013 / +0.0034 nC | tt / ss_cold / ff_hot | channel bench, model beside the transistors |
 | Electrode offset at 5 Hz (stretch) | within 50 mV | -4.82 mV | tt | channel bench, model |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
+| Sequencer cycles started 2 to 4 clocks after a reset longer than the watchdog's timer, failures (a row of the project's own) | 0 | 0 | | sequencer bench (Icarus) |
 | Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.9 ns, 0.273 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
 | Sequencer routing and DRC violations | 0 | 0 | | flow command |
 

@@ -151,6 +151,7 @@ Further figures, each with its run:
 | Booster offset sigma | 0.179 mV (N), 0.254 mV (P) | tt, 2.9 V, 30 samples | extracted | mismatch command |
 | Code-1 anodic width, mean +- sigma | 99.2 +- 6.4 us | tt, 2.9 V, 300 samples | model from extracted block runs | `make mismatch-code1` at 5b86a59 |
 | Electrode range with the current within 2 % of its value at VDD/2 | 0.377 V to VDD - 0.354 V (tt), 0.368 V to VDD - 0.355 V (ss_cold) | tt, ss_cold | extracted | `make datasheet` at 0a74bcc |
+| logic_start_after_reset (a row of the project's own), failures of the sequencer bench's cycles started 2 to 4 clocks after a reset longer than the watchdog's timer | 0 | | sequencer RTL in the model | sequencer bench |
 | Residual at codes 1, 2, 4, 8 and 16 | +0.0069, +0.0056, +0.0028, -0.0024, -0.0082 nC | tt | schematic with the splitter bus wiring | `make codes` at b0c6fd4 (same figures at c406f86) |
 
 The four crossings of the ranges (ss at 3.6 V and 0 C, ff at 2.9 V and 70 C, ss with bcs passives
@@ -161,7 +162,9 @@ lay between -0.014 and -0.009 nC, and every other figure of those runs met its r
 
 A rising edge of START in IDLE with a nonzero CODE starts one cycle. The code is latched then, so
 a later change of CODE never splits a cycle. Code 0 with INSERT_EN low and a START while BUSY is
-high are ignored.
+high are ignored. RST_N passes a two-flop synchroniser, so START is acted on from the second
+rising CLK edge after RST_N rises, and needs no longer wait after a reset or a clock stop in IDLE,
+because the sequencer's heartbeat to the clock watchdog toggles on the edge that takes START.
 
 | State | Length | Action |
 |---|---|---|
@@ -293,6 +296,7 @@ check fail.
 | timeout_from_gap | logic | The anodic timeout is counted from the start of GAP instead of from anodic_set, so anodic_stop comes 10 clocks early | logic_bench (the sequencer's bench around the model) |
 | fault_kept_by_por | logic | por_n no longer clears the FAULT register, so FAULT is unknown after a power-on reset | logic_reset (the reset test counts the unknown output) |
 | hold_polarity_swapped | logic | The hold stage answers ABOVE with a source pulse and BELOW with a sink pulse, so every pulse drives the electrode away from the window | logic_bench (the sequencer's bench around the model) |
+| heartbeat_not_toggled_at_start | logic | The heartbeat no longer toggles on the edge that takes START, so a cycle started soon after a reset longer than the watchdog's timer opens the integrator reset while the watchdog still reports a stop, and FAULT rises | logic_start_after_reset (the sequencer's bench around the model) |
 | booster_p_load_length | circuit | Two digits of one degeneration resistor's length in booster_p's mirror load are transposed (690 um for 960 um), which holds MAIN_P about 10.6 mV off TAP_P | own test model_blocks (the model on the block runs at 2.9 V shows the booster offset and the residual moved) |
 
 ## Plots
