@@ -84,7 +84,8 @@ block.
 ## Results
 
 The figures below come from `signoff run` in the clean-clone run of `.ci/run`
-(empty HOME) at commit 00465b4 (the same figures at 3a6745b and 02e7419), in
+(empty HOME) at commit 15b86a9 (the same figures at 00465b4, 3a6745b and 02e7419, but for the
+sequencer's slack), in
 ngspice with the kit's models. The seven
 drawn blocks are simulated as their extracted layouts (capacitance only), every
 other block from its transistor schematic. Open items are listed in
@@ -115,7 +116,7 @@ doc/notes/code-runs.md and doc/notes/hold-runs.md.
 | Electrode offset at 5 Hz (stretch) | within 50 mV | -4.82 mV | tt | channel bench, model |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | sequencer bench (Icarus) |
 | Sequencer cycles started 2 to 4 clocks after a reset longer than the watchdog's timer, failures (a row of the project's own) | 0 | 0 | | sequencer bench (Icarus) |
-| Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.9 ns, 0.273 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
+| Sequencer setup and hold slack, 5 % derate | 0 ns or more | 697.7 ns, 0.282 ns (worst of slow and fast) | | flow command (OpenROAD flow) |
 | Sequencer routing and DRC violations | 0 | 0 | | flow command |
 
 The hold mode has rows of the project's own:
@@ -145,10 +146,18 @@ gigaohms.
 
 ## CPU time
 
-The last clean-clone `.ci/run`, at commit 00465b4, took 188.9 CPU minutes
-(`/usr/bin/time`, user and system, 37.3 minutes of wall time on an otherwise
-idle 8-core machine), with 125 own tests passed and none failed. The two runs
-before it, on the same benches, took 180.2 CPU minutes and 34.8 minutes of wall
+The last clean-clone `.ci/run`, at commit 15b86a9, took 293.5 CPU minutes
+(`/usr/bin/time`, user and system, 56.8 minutes of wall time on an otherwise
+idle 8-core machine), over the allowance of 200, with 125 own tests passed and
+none failed and SIGNOFF PASS on all eight configurations. Its content differs
+from 00465b4 only by the sequencer bench's cycles after a long reset and one
+planted fault on it, a few seconds each, but that machine ran every bench about
+1.5 times slower: the whole-channel corners took 43 to 46 minutes of wall time
+against about 28, the hold deck 32 against 20 and each mismatch sample about
+2.0 minutes against 1.3, and the monitor bench alone on the idle machine took
+14.7 s (schematic, tt) against 9 to 11 s. The run before it, at 00465b4, took
+188.9 CPU minutes and 37.3 minutes of wall time, with 125 own tests passed and
+none failed. The two runs before that, on the same benches, took 180.2 CPU minutes and 34.8 minutes of wall
 time at 02e7419 and 181.3 CPU minutes and 37.8 minutes at 3a6745b. These runs hold
 the five new configurations of the drawn blocks (about 7 CPU minutes with their
 DRC, LVS and extraction) and every channel bench on the extracted blocks. To
@@ -197,7 +206,7 @@ in the same days:
 | split bench | each corner | 0.6 to 0.7 min (N), 0.3 min (P) | extracted |
 | block runs of the channel bench (paths and comparator decks) | each corner | about 1.3 min beside the channel run | extracted splitters |
 | channel model, one cycle and the 5 Hz train | each corner | 0.1 s and 1.4 to 2.0 s | model |
-| sequencer bench | none | about 3 s | RTL in the model |
+| sequencer bench | none | about 6 s (five runs, reset_start among them) | RTL in the model |
 | flow command | slow and fast Liberty | 3.4 min | routed sequencer |
 | `make codes` (outside CI), one code | tt | 16.4 to 17.8 min (four codes at once beside a channel run, at b0c6fd4); 15.5 to 16.9 min three at once at c406f86 | schematic, splitter bus wiring |
 | `make powerup` (outside CI) | tt | 8.4 min for both runs (at c406f86) | schematic, splitter bus wiring |

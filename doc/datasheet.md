@@ -110,7 +110,7 @@ simulated. "Extracted" means the seven drawn blocks (both splitter cores, both b
 comparator, the integrator and the electrode monitor) as extracted layouts (capacitance only) with
 every other block from its transistor schematic, "schematic" means every block from its
 schematic, and "model" means the real-number model. Unless stated otherwise, the figures come from
-`signoff run` in the clean-clone CI at commit 00465b4 (the same figures at 3a6745b), and the three corners are tt (tt, 3.3 V,
+`signoff run` in the clean-clone CI at commit 15b86a9 (the same figures at 00465b4 and 3a6745b, but for the sequencer's slack), and the three corners are tt (tt, 3.3 V,
 27 C), ss_cold (ss, 2.9 V, 0 C, passives wcs) and ff_hot (ff, 3.6 V, 70 C, passives bcs). Every
 figure is at trim 16 on both splitters unless the row says untrimmed.
 
@@ -132,8 +132,8 @@ figure is at trim 16 on both splitters unless the row says untrimmed.
 | offset_5hz (stretch), steady electrode offset at a 5 Hz pulse rate | -50 to 50 mV | -4.82 mV | tt | model | channel bench |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 | | sequencer RTL in the model | sequencer bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | sequencer RTL | sequencer bench |
-| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 697.9 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
-| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | 0.273 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
+| logic_setup_slack, slow and fast corners with 5 % derate | 0 ns or more | 697.7 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
+| logic_hold_slack, slow and fast corners with 5 % derate | 0 ns or more | 0.282 ns (worst of slow and fast) | slow / fast | routed sequencer | flow command |
 | logic_route, routing and DRC violations | 0 | 0 | | routed sequencer | flow command |
 
 The compliance figure is below the simulator's relative tolerance (1e-4), so it says only that
